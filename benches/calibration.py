@@ -1,0 +1,322 @@
+"""Calibration bench: parameter runs on the whole mixer, the model's search, then
+one transient of the whole mixer at the codes that the model returns.
+
+With --codes 32,32 it is the two-tone bench instead: model and transistors at the
+mid codes, before calibration.
+"""
+
+import argparse
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from analysis import metrics  # noqa: E402
+from analysis.waveform import MeasurementError, mean, phasor, read_wrdata  # noqa: E402
+from benches.mixer_deck import (F1, F2, LO, TONE_AMPLITUDE, SimulationError, bench_common,  # noqa: E402
+                                code_sources, echoed, header, mixer_instance, pwl_source, run)
+from model.mixer_model import HIGH, LOW, MID, Mixer, Parameters  # noqa: E402
+
+IMD2 = F2 - F1
+IF1 = F1 - LO
+STEP = "5p"
+MAX_STEP = "6.64p"       # 1/64 of the LO period
+
+# parameter transient: (start, code1, code2, rf_en, window) in ns
+STATES = {
+    "phase1_low": (0, LOW, MID, 1, (40, 80)),
+    "phase1_pair2": (80, LOW, HIGH, 1, (120, 160)),
+    "phase1_high": (160, HIGH, MID, 1, (200, 240)),
+    "tones": (240, MID, MID, 1, (280, 380)),
+    "phase2_low": (380, MID, LOW, 0, (420, 440)),
+    "phase2_high": (440, MID, HIGH, 0, (480, 500)),
+}
+PARAMETER_END = 500
+TONE_START = 240
+
+# final transient, ns
+OFFSET_WINDOW = (100, 200)
+FINAL_TONE_START = 200
+FLIP = 350
+WINDOW_0 = (250, 350)
+WINDOW_180 = (400, 500)
+FINAL_END = 500
+
+NS = 1e-9
+
+
+def static_deck():
+    selects = []
+    for dac in (1, 2):
+        for bit in range(7, -1, -1):
+            selects.append(f"Vs{dac}c{bit} s{dac}c{bit} 0 {{sel(floor(code/8),{bit})}}")
+        for bit in range(7, -1, -1):
+            selects.append(f"Vs{dac}f{bit} s{dac}f{bit} 0 {{sel(code-8*floor(code/8),{bit})}}")
+    return f"""* calibration: operating points and small-signal runs of the whole mixer
+{header()}
+{mixer_instance()}
+.param code=32 enable=1 iref=100u acp=0 acm=0 acr=0
+.func sel(k,n) {{(k==n) ? 0 : vdd}}
+{chr(10).join(selects)}
+Vrfen rfen 0 {{enable*vdd}}
+Vswap swap 0 0
+Vclk cmpclk 0 0
+{bench_common(iref="{iref}")}
+Vrf rfs 0 dc 0 ac {{acr}}
+Rrf rfs rf 50
+Iacp 0 outp dc 0 ac {{acp}}
+Iacm 0 outm dc 0 ac {{acm}}
+.control
+set num_threads=1
+
+* DAC outputs against code
+let k = 0
+while k < 64
+  alterparam code = $&k
+  reset
+  op
+  echo "dac $&k $&v(xmix.vdc1) $&v(xmix.vdc2) $&v(xmix.vmid1) $&v(xmix.vmid2)"
+  let k = k + 1
+end
+alterparam code = 32
+
+* M_P's gm around its bias, and I_M in both phases
+alterparam iref = 98u
+reset
+op
+let gm = @n.xmix.xcore.xmrfp.nsg13_lv_nmos[gm]
+let gate = v(xmix.xcore.grf)
+let im = @n.xmix.xcore.xmrfm.nsg13_lv_nmos[ids]
+echo "mirror_low $&gm $&gate $&im"
+alterparam iref = 100u
+reset
+op
+let gm = @n.xmix.xcore.xmrfp.nsg13_lv_nmos[gm]
+let gate = v(xmix.xcore.grf)
+let im = @n.xmix.xcore.xmrfm.nsg13_lv_nmos[ids]
+echo "mirror_mid $&gm $&gate $&im"
+alterparam iref = 102u
+reset
+op
+let gm = @n.xmix.xcore.xmrfp.nsg13_lv_nmos[gm]
+let gate = v(xmix.xcore.grf)
+let im = @n.xmix.xcore.xmrfm.nsg13_lv_nmos[ids]
+echo "mirror_high $&gm $&gate $&im"
+alterparam iref = 100u
+alterparam enable = 0
+reset
+op
+let im = @n.xmix.xcore.xmrfm.nsg13_lv_nmos[ids]
+echo "phase2 $&im"
+alterparam enable = 1
+
+* loads with the bias off, so that no switch shunts them, and a test current into each output in turn
+alterparam iref = 0
+alterparam acp = 1
+reset
+ac lin 3 1k 20meg
+let z = v(outp)
+let zr0 = real(z[0])
+let zi0 = imag(z[0])
+let zr1 = real(z[2])
+let zi1 = imag(z[2])
+echo "loadp $&zr0 $&zi0 $&zr1 $&zi1"
+alterparam acp = 0
+alterparam acm = 1
+reset
+ac lin 3 1k 20meg
+let z = v(outm)
+let zr0 = real(z[0])
+let zi0 = imag(z[0])
+let zr1 = real(z[2])
+let zi1 = imag(z[2])
+echo "loadm $&zr0 $&zi0 $&zr1 $&zi1"
+alterparam acm = 0
+alterparam iref = 100u
+
+* RF pin to M_P's gate
+alterparam acr = 1
+reset
+ac lin 3 2.36g 2.38g
+let ratio = mag(v(xmix.xcore.grf)) / mag(v(rf))
+let ratio1 = ratio[0]
+let ratio2 = ratio[2]
+echo "gate $&ratio1 $&ratio2"
+echo "bench done"
+.endc
+.end
+"""
+
+
+def tone_sources(start, flip=None):
+    tone2 = f"{TONE_AMPLITUDE}*sin(2*pi*{F2:.6g}*(time-{start}n))"
+    if flip is None:
+        gate = f"u(time-{start}n)"
+    else:
+        gate = f"(u(time-{start}n)-2*u(time-{flip}n))"
+    return f"""Vt1 rft1 0 sin(0 {TONE_AMPLITUDE} {F1:.6g} {start}n)
+Bt2 rfs rft1 V={tone2}*{gate}
+Rrf rfs rf 50"""
+
+
+def parameter_deck():
+    ordered = sorted(STATES.values())
+    schedule1 = [(start * NS, code1) for start, code1, _, _, _ in ordered]
+    schedule2 = [(start * NS, code2) for start, _, code2, _, _ in ordered]
+    rf_en = [(start * NS, enable) for start, _, _, enable, _ in ordered]
+    return f"""* calibration: duty, gain and currents of the whole mixer, LO running
+{header()}
+{mixer_instance()}
+{code_sources(schedule1, schedule2)}
+{pwl_source("rfen", "rfen", rf_en)}
+Vswap swap 0 0
+Vclk cmpclk 0 0
+{bench_common()}
+{tone_sources(TONE_START)}
+.options method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outm) v(rf)
+tran {STEP} {PARAMETER_END}n 0 {MAX_STEP}
+linearize v(outp) v(outm) v(rf)
+wrdata parameters.txt v(outp) v(outm) v(rf)
+echo "bench done"
+.endc
+.end
+"""
+
+
+def final_deck(code1, code2):
+    return f"""* calibration: whole mixer at LO_DC1 = {code1}, LO_DC2 = {code2}
+{header()}
+{mixer_instance()}
+{code_sources([(0, code1)], [(0, code2)])}
+Vrfen rfen 0 {{vdd}}
+Vswap swap 0 0
+Vclk cmpclk 0 0
+{bench_common()}
+{tone_sources(FINAL_TONE_START, FLIP)}
+.options method=gear
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outm) v(rf)
+tran {STEP} {FINAL_END}n 0 {MAX_STEP}
+linearize v(outp) v(outm) v(rf)
+wrdata final.txt v(outp) v(outm) v(rf)
+echo "bench done"
+.endc
+.end
+"""
+
+
+def window(span):
+    return span[0] * NS, span[1] * NS
+
+
+def extract_parameters(folder, vdd):
+    log = run(static_deck(), "static", folder)
+    dac = {int(row[0]): row[1:] for row in echoed(log, "dac")}
+    if sorted(dac) != list(range(64)):
+        raise SimulationError("DAC sweep is incomplete")
+    gm_low, gate_low, _ = echoed(log, "mirror_low")[0]
+    gm_high, gate_high, _ = echoed(log, "mirror_high")[0]
+    _, _, i_m_phase1 = echoed(log, "mirror_mid")[0]
+    i_m_phase2 = echoed(log, "phase2")[0][0]
+    load_p = echoed(log, "loadp")[0]
+    load_m = echoed(log, "loadm")[0]
+    gate_ratio = tuple(echoed(log, "gate")[0])
+
+    run(parameter_deck(), "parameters", folder)
+    time, outp, outm, rf = read_wrdata(os.path.join(folder, "parameters.txt"), ["v(outp)", "v(outm)", "v(rf)"])
+    levels = {name: (mean(time, outp, *window(state[4])), mean(time, outm, *window(state[4])))
+              for name, state in STATES.items()}
+    span = window(STATES["tones"][4])
+    gain = abs(phasor(time, outp - outm, IF1, *span)) / abs(phasor(time, rf, F1, *span))
+
+    parameters = Parameters(
+        vdd=vdd,
+        dac1=[dac[code][0] for code in range(64)],
+        dac2=[dac[code][1] for code in range(64)],
+        r_p=load_p[0], r_m=load_m[0],
+        z_p=complex(load_p[2], load_p[3]), z_m=complex(load_m[2], load_m[3]),
+        phase2={LOW: levels["phase2_low"], HIGH: levels["phase2_high"]},
+        phase1={(LOW, MID): levels["phase1_low"], (HIGH, MID): levels["phase1_high"],
+                (LOW, HIGH): levels["phase1_pair2"]},
+        k2=0.5 * (gm_high - gm_low) / (gate_high - gate_low),
+        gain=gain,
+        gate_ratio=gate_ratio,
+    )
+    extras = {
+        "i_m_shift_pct": 100.0 * (i_m_phase1 / i_m_phase2 - 1.0),
+        "load_imbalance_pct": 100.0 * (load_p[0] - load_m[0]) / (0.5 * (load_p[0] + load_m[0])),
+        "vmid1_mv": 1e3 * dac[MID][2], "vmid2_mv": 1e3 * dac[MID][3],
+    }
+    return parameters, extras
+
+
+def transistor_figures(folder, code1, code2):
+    run(final_deck(code1, code2), "final", folder)
+    time, outp, outm, rf = read_wrdata(os.path.join(folder, "final.txt"), ["v(outp)", "v(outm)", "v(rf)"])
+    output = outp - outm
+    offset = mean(time, output, *window(OFFSET_WINDOW))
+    spans = [window(WINDOW_0), window(WINDOW_180)]
+    fundamental = sum(abs(phasor(time, output, IF1, *span)) for span in spans) / 2
+    tone_in = sum(abs(phasor(time, rf, F1, *span)) for span in spans) / 2
+    imd2, other = metrics.split_imd2(*(phasor(time, output, IMD2, *span) for span in spans))
+    return {
+        "offset_abs_mv": 1e3 * abs(offset),
+        "offset_mv": 1e3 * offset,
+        "iip2_tr_dbm": metrics.iip2_dbm(metrics.dbm(tone_in), fundamental, imd2),
+        "product_2f1_dbc": metrics.db(abs(other) / fundamental),
+        "tone_in_dbm": metrics.dbm(tone_in),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--codes", help="fixed LO_DC1,LO_DC2 instead of the model's search")
+    arguments = parser.parse_args()
+    folder = os.environ.get("SIGNOFF_DIR") or os.path.join(os.getcwd(), "build", "calibration")
+    os.makedirs(folder, exist_ok=True)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+
+    try:
+        parameters, extras = extract_parameters(folder, vdd)
+        mixer = Mixer(parameters)
+        figures = dict(extras)
+        if arguments.codes:
+            code1, code2 = (int(part) for part in arguments.codes.split(","))
+            figures["iip2_model_dbm"] = mixer.iip2_dbm(code1, TONE_AMPLITUDE)
+        else:
+            result = mixer.calibrate()
+            code1, code2 = result["code1"], result["code2"]
+            figures.update({f"code_{name}": value for name, value in result.items() if name.startswith(("direct", "swapped"))})
+            figures["iip2_uncal_model_dbm"] = mixer.iip2_dbm(MID, TONE_AMPLITUDE)
+            figures["iip2_cal_dbm"] = mixer.iip2_dbm(code1, TONE_AMPLITUDE)
+            figures["offset_model_mv"] = 1e3 * mixer.offset(code1, code2)
+        figures["lo_dc1"] = code1
+        figures["lo_dc2"] = code2
+        figures["i_p_ma"] = 1e3 * mixer.i_p
+        figures["i_m_ma"] = 1e3 * mixer.i_m
+        figures["kappa"] = mixer.kappa
+        figures["duty_step1_pct"] = 100 * (mixer.eta_m1(HIGH) - mixer.eta_m1(LOW)) / (HIGH - LOW)
+        figures["duty_step2_pct"] = 100 * (mixer.eta_p2(HIGH) - mixer.eta_p2(LOW)) / (HIGH - LOW)
+        figures["gain_model_db"] = metrics.db(parameters.gain)
+        figures.update(transistor_figures(folder, code1, code2))
+        if arguments.codes:
+            figures["iip2_delta_db"] = abs(figures["iip2_model_dbm"] - figures["iip2_tr_dbm"])
+    except (SimulationError, MeasurementError, KeyError, ZeroDivisionError) as error:
+        print(f"calibration: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

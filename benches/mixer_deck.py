@@ -1,0 +1,120 @@
+"""Deck pieces shared by the benches that drive the whole mixer from Python."""
+
+import os
+import re
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LO = 2.35e9
+F1 = 2.36e9
+F2 = 2.38e9
+TONE_AMPLITUDE = 17.78e-3      # -25 dBm into 50 ohm
+LO_AMPLITUDE = 0.367           # at the source; 0.33 V reaches the switch gates
+EDGE = 0.2e-9
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def select_levels(code):
+    """Active-low one-hot coarse and fine selects of one DAC, MSB first (CN7..CN0, FN7..FN0)."""
+    if not 0 <= code < 64:
+        raise ValueError(f"code {code} out of range")
+    coarse, fine = code >> 3, code & 7
+    return [0 if bit == coarse else 1 for bit in range(7, -1, -1)] + \
+           [0 if bit == fine else 1 for bit in range(7, -1, -1)]
+
+
+def select_nets(dac):
+    return [f"s{dac}c{bit}" for bit in range(7, -1, -1)] + [f"s{dac}f{bit}" for bit in range(7, -1, -1)]
+
+
+def header():
+    """Models, corner and seed from the sign-off run, then the cells and the top level."""
+    lines = []
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(variable)
+        if not path or not os.path.isfile(path):
+            raise SimulationError(f"{variable} does not name a file")
+        lines.append(f".include {path}")
+    lines.append(f".include {ROOT}/spice/mixer.spice")
+    return "\n".join(lines)
+
+
+def mixer_instance():
+    # The mixer comes first so that it draws the same mismatch in every deck of a run.
+    nets = " ".join(select_nets(1) + select_nets(2))
+    return f"Xmix rf lop lom iref outp outm {nets} rfen swap cmpclk cmpout vdd 0 mixer"
+
+
+def bench_common(iref="100u"):
+    return f"""Vdd vdd 0 {{vdd}}
+Iref vdd iref {iref}
+Vlop lops 0 sin(0 {LO_AMPLITUDE} {LO:.6g})
+Rlop lops lop 50
+Vlom loms 0 sin(0 {-LO_AMPLITUDE} {LO:.6g})
+Rlom loms lom 50
+XCnp outp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
+XCnm outm 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
+XCl cmpout 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1"""
+
+
+def pwl_source(name, net, levels, vdd_expression="{vdd}"):
+    """A logic source stepping through (time, level) pairs with EDGE long edges."""
+    points = []
+    previous = None
+    for time, level in levels:
+        value = vdd_expression if level else "0"
+        if previous is None:
+            points.append(f"0 {value}")
+        elif level != previous:
+            points.append(f"{time:.6g} {'0' if level else vdd_expression}")
+            points.append(f"{time + EDGE:.6g} {value}")
+        previous = level
+    if len(points) == 1:
+        return f"V{name} {net} 0 {value}"
+    return f"V{name} {net} 0 pwl({' '.join(points)})"
+
+
+def code_sources(schedule1, schedule2):
+    """Select sources for two DACs from schedules of (time, code)."""
+    lines = []
+    for dac, schedule in ((1, schedule1), (2, schedule2)):
+        for index, net in enumerate(select_nets(dac)):
+            levels = [(time, select_levels(code)[index]) for time, code in schedule]
+            lines.append(pwl_source(net, net, levels))
+    return "\n".join(lines)
+
+
+def run(deck_text, name, folder):
+    """Run one deck with ngspice in the run folder; fail on any error or a missing end."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(deck_text)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR)", line)
+              or "simulation interrupted" in line.lower() or "aborted" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3])}")
+    if "bench done" not in log:
+        raise SimulationError(f"{name}: ngspice stopped before the end of its control block")
+    return log
+
+
+def echoed(log, key):
+    """Values of the lines 'key v1 v2 ...' that a deck echoed."""
+    rows = []
+    for line in log.splitlines():
+        fields = line.split()
+        if fields and fields[0] == key:
+            try:
+                rows.append([float(field) for field in fields[1:]])
+            except ValueError:
+                raise SimulationError(f"unreadable line: {line}")
+    if not rows:
+        raise SimulationError(f"no '{key}' lines in the log")
+    return rows

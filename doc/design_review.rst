@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan of the mixer was reviewed before design work by reviewers who had only the
+requirements and the plan. Each finding below is a case that they worked through and
+showed failing. The plan was fixed as the table says, and the last column names the test
+or run that covers the fix. Findings 13 to 16 came from a second reading of the plan and
+the specification, and finding 17 is the review of the one architecture change made since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Both DACs drove the M switch, so the LO_DC2 search ran the wrong way and left
+       52 mV of offset and IIP2 near +12 dBm.
+     - serious
+     - Each DAC drives the switch that feeds OUTM (M1, P2); a higher code raises
+       V(OUTP) - V(OUTM) in both searches, and the decision is cmp XOR swap.
+     - ``calibration`` prints the slope of each search from one-code steps on the transistors
+       (``duty_step1_pct``, ``duty_step2_pct``, both positive); the ``logic`` bench's plants have
+       comparator offsets of both signs; the model runs the same rule.
+   * - 2
+     - A pull-down after M_P's bias resistor starved the mirror and halved the offset step
+       during the LO_DC2 search.
+     - serious
+     - A series switch (MSER) opens the bias path while RF_EN is low.
+     - ``calibration`` prints ``i_m_shift_pct`` from operating points with RF_EN high and low.
+       It reads 1.7% at typ, above the 1% aim, for a cause other than the pull-down
+       (see the design notes), and stands on the pending list.
+   * - 3
+     - With RF_EN low the outputs rise to about 1 V, beyond the first comparator's input range.
+     - serious
+     - NMOS-input StrongARM for 0.58 to 1.05 V, one mirror ratio of 12.5.
+     - Comparator offset and resolution at both common modes, each corner (block runs recorded
+       in the design notes); the per-phase threshold inside the whole mixer is not yet measured
+       and is on the pending list.
+   * - 4
+     - With RF_EN low the LO ripple at the comparator is about 16 mV and the swap does not cancel it.
+     - serious
+     - An 8 ns RC low-pass in input_swap.
+     - input_swap block run (attenuation at 2.35 GHz). The threshold with the LO running is on the
+       pending list.
+   * - 5
+     - The 2(f1 - fLO) product and the output's own second harmonic fall on the 20 MHz IMD2 bin.
+     - serious
+     - IMD2 is half the difference of the 20 MHz phasors with tone 2 at 0 and 180 degrees;
+       the other product is printed on its own (``product_2f1_dbc``).
+     - ``tests/test_measure.py`` (known IMD2 and known other product, both signs).
+   * - 6
+     - Bandwidth tones stopped at 70 MHz, below the fast corner's pole.
+     - serious
+     - Tones at IF 10 to 150 MHz; the measure fails without a crossing.
+     - ``conversion``; ``tests/test_measure.py`` (single pole, no crossing).
+   * - 7
+     - The 252 switches of two PMOS trees made a calibration transient cost about 17 CPU-minutes.
+     - serious
+     - Measured first: each PSP device adds about 19 us a time step. The DACs became two-step
+       strings with one-hot coarse and fine selects decoded in logic (24 switches each); see 17.
+     - CPU times of each bench in the README; a whole CI run timed.
+   * - 8
+     - IMD2 at -30 dBm tones sat under the transient's numerical noise.
+     - serious
+     - Tones at -25 dBm.
+     - The 6 dB step and reltol runs are not recorded yet (pending).
+   * - 9
+     - A 0.75 V switch gate left DP near the gm devices' Vdsat at slow_cold.
+     - serious
+     - 0.85 V at code 32.
+     - ``conversion`` prints ``vds_margin_mv`` at every corner (project row, at least 50 mV).
+   * - 10
+     - The search floors each null, so term 1 can end up to two codes off.
+     - minor
+     - None taken. An offset of VMID shifts the search and the final state alike, so it cannot
+       round the search. The average of direct and swapped codes is rounded up at .5.
+     - The ``iip2_cal`` rows, stretch row included.
+   * - 11
+     - rppd's extremes fall between the locked corners.
+     - minor
+     - The crossings are run outside CI before the corners close.
+     - Not run yet (pending).
+   * - 12
+     - A parameter deck with another netlist ahead of the mixer draws other mismatch.
+     - minor
+     - Every deck of the ``calibration`` and ``twotone`` benches places the whole ``mixer``
+       first and sets codes rather than cells.
+     - ``benches/mixer_deck.py`` writes the one instance line for every deck.
+   * - 13
+     - Comparator polarity was not stated, so a natural comparator (OUT = 1 when INP is higher)
+       would drive both codes to 0.
+     - serious
+     - OUT = 1 when INP is above INM; a bit is kept while cmp XOR swap is 0.
+     - The ``logic`` bench's plant uses that polarity. The transistor-level calibration
+       (``make cal-long``) is not built yet (pending).
+   * - 14
+     - No bench used the extracted core, and no configuration checked its layout.
+     - serious
+     - A configuration of kind analog for mixer_core, and the conversion and two-tone benches
+       on the extracted core.
+     - Not built yet (pending: drawn core).
+   * - 15
+     - An agreement figure defined as a signed difference passes a large error of one sign.
+     - serious
+     - ``iip2_delta_db`` is the absolute difference of the model's and the transistors' IIP2.
+     - ``benches/calibration.py`` (twotone mode).
+   * - 16
+     - cal_en as a level restarts the calibration during reception.
+     - serious
+     - A rising edge starts exactly one calibration; the level is ignored afterwards.
+     - ``logic`` bench: held level, one-cycle pulse, second edge, edge while busy.
+   * - 17
+     - Review of the two-step DAC: the fine string loads the chosen coarse segment and the
+       coarse switches add series resistance, which compresses the fine steps.
+     - minor
+     - Fine string 64 times the coarse segment and 10 um coarse switches. The boundary step
+       is 1.35 codes and every step is positive, so the DAC stays monotonic.
+     - ``calibration`` reads both DACs at all 64 codes in every run, and the model interpolates
+       on those voltages.

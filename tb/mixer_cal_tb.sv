@@ -1,0 +1,381 @@
+// Self-checking testbench of mixer_cal around a linear model of the mixer and its comparator
+`timescale 1ns / 1ps
+
+module mixer_cal_tb;
+
+    localparam real CLOCK_PERIOD   = 50.0;
+    localparam real CMP_DELAY      = 3.0;
+    localparam int  TIMEOUT_CYCLES = 2000;
+    localparam int  HOLD_CYCLES    = 200;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       cal_en = 1'b0;
+    logic       cmp = 1'b0;
+    logic [5:0] lo_dc1;
+    logic [5:0] lo_dc2;
+    logic       rf_en;
+    logic       swap;
+    logic       cmp_en;
+    logic       busy;
+    logic       done;
+
+    mixer_cal dut (
+        .clk    (clk),
+        .rst_n  (rst_n),
+        .cal_en (cal_en),
+        .cmp    (cmp),
+        .lo_dc1 (lo_dc1),
+        .lo_dc2 (lo_dc2),
+        .rf_en  (rf_en),
+        .swap   (swap),
+        .cmp_en (cmp_en),
+        .busy   (busy),
+        .done   (done)
+    );
+
+    always #(CLOCK_PERIOD / 2.0) clk = ~clk;
+
+    // Plant, in uV
+    real off2_uv;
+    real slope2_uv;
+    real off1_uv;
+    real slope1_uv;
+    real cmp_offset_uv;
+
+    function automatic real output_uv(input logic [5:0] dc1, input logic [5:0] dc2, input logic rf);
+        real value;
+        value = off2_uv + slope2_uv * (real'(dc2) - 32.0);
+        if (rf) value = value + off1_uv + slope1_uv * (real'(dc1) - 32.0);
+        return value;
+    endfunction
+
+    function automatic real magnitude(input real value);
+        return value < 0.0 ? -value : value;
+    endfunction
+
+    // Comparator
+    // It evaluates on the codes held through the cycle before its edge, so we take them at the falling edge.
+    logic [5:0] held_dc1;
+    logic [5:0] held_dc2;
+    logic       held_rf_en;
+    logic       held_swap;
+    logic       held_cmp_en = 1'b0;
+    logic       scramble = 1'b0;
+    int         scramble_state = 1;
+
+    always @(negedge clk) begin
+        held_dc1    = lo_dc1;
+        held_dc2    = lo_dc2;
+        held_rf_en  = rf_en;
+        held_swap   = swap;
+        held_cmp_en = cmp_en;
+    end
+
+    always @(posedge clk) begin
+        real seen;
+        if (scramble) begin
+            scramble_state = (scramble_state * 1103515245 + 12345) & 32'h7fffffff;
+            cmp <= #(CMP_DELAY) scramble_state[16];
+        end else if (held_cmp_en) begin
+            seen = output_uv(held_dc1, held_dc2, held_rf_en);
+            if (held_swap) seen = -seen;
+            seen = seen + cmp_offset_uv;
+            cmp <= #(CMP_DELAY) (seen > 0.0);
+        end
+    end
+
+    // Bookkeeping
+    int  failures = 0;
+    int  cases_run = 0;
+    real longest_us = 0.0;
+    int  busy_rises = 0;
+    real start_time;
+    real done_time;
+
+    always @(posedge busy) busy_rises++;
+    always @(posedge done) done_time = $realtime;
+
+    // Flags agree at every cycle
+    int flag_misses = 0;
+
+    always @(posedge clk) begin
+        #1;
+        if (rst_n === 1'b1 && (cmp_en !== busy || (busy === 1'b1 && done !== 1'b0))) begin
+            flag_misses++;
+            if (flag_misses <= 5) $display("MISS  busy %b cmp_en %b done %b (at %0.1f ns)", busy, cmp_en, done, $realtime);
+        end
+    end
+
+    task automatic check(input bit ok, input string what);
+        if (!ok) begin
+            failures++;
+            $display("MISS  %s (at %0.1f ns)", what, $realtime);
+        end
+    endtask
+
+    // Reset values
+    task automatic check_reset_state(input string when);
+        check(lo_dc1 === 6'd32 && lo_dc2 === 6'd32, $sformatf("%s: codes %0d %0d, not 32", when, lo_dc1, lo_dc2));
+        check(rf_en === 1'b1 && swap === 1'b0 && cmp_en === 1'b0,
+              $sformatf("%s: rf_en %b swap %b cmp_en %b", when, rf_en, swap, cmp_en));
+        check(busy === 1'b0 && done === 1'b0, $sformatf("%s: busy %b done %b", when, busy, done));
+    endtask
+
+    // Rising edge of cal_en away from the clock edge
+    task automatic raise_cal_en();
+        @(posedge clk);
+        #13;
+        cal_en = 1'b1;
+        start_time = $realtime;
+    endtask
+
+    task automatic wait_done(input string name, output bit finished);
+        int cycles;
+        bit started;
+        started  = 1'b0;
+        finished = 1'b0;
+        for (cycles = 0; cycles < 8 && !started; cycles++) begin
+            @(posedge clk);
+            #1 started = busy === 1'b1 && done === 1'b0;
+        end
+        check(started, $sformatf("%s: calibration did not start", name));
+        if (!started) return;
+        for (cycles = 0; cycles < TIMEOUT_CYCLES && !finished; cycles++) begin
+            @(posedge clk);
+            #1 finished = done === 1'b1 && busy === 1'b0;
+        end
+        check(finished, $sformatf("%s: done not raised within %0d cycles", name, TIMEOUT_CYCLES));
+    endtask
+
+    // Final state against the plant
+    task automatic check_result(input string name);
+        real null2;
+        real null1;
+        real residual_uv;
+        real time_us;
+        int  failures_before;
+        bit  ok;
+
+        null2       = 32.0 - off2_uv / slope2_uv;
+        null1       = 32.0 - (off2_uv + slope2_uv * (real'(lo_dc2) - 32.0) + off1_uv) / slope1_uv;
+        residual_uv = output_uv(lo_dc1, lo_dc2, 1'b1);
+        time_us     = (done_time - start_time) / 1000.0;
+        if (time_us > longest_us) longest_us = time_us;
+
+        failures_before = failures;
+        check(done === 1'b1 && busy === 1'b0, $sformatf("%s: done %b busy %b at the end", name, done, busy));
+        check(rf_en === 1'b1 && cmp_en === 1'b0 && swap === 1'b0,
+              $sformatf("%s: rf_en %b cmp_en %b swap %b at the end", name, rf_en, cmp_en, swap));
+        check((^{lo_dc1, lo_dc2}) !== 1'bx, $sformatf("%s: unknown code", name));
+        check(magnitude(real'(lo_dc2) - null2) <= 1.0,
+              $sformatf("%s: lo_dc2 = %0d, null at %0.2f", name, lo_dc2, null2));
+        check(magnitude(real'(lo_dc1) - null1) <= 1.0,
+              $sformatf("%s: lo_dc1 = %0d, null at %0.2f", name, lo_dc1, null1));
+        check(magnitude(residual_uv) <= 1.5 * slope1_uv,
+              $sformatf("%s: residual %0.0f uV", name, residual_uv));
+        ok = failures == failures_before;
+        $display("%-5s %-22s lo_dc2 %2d (null %5.2f)  lo_dc1 %2d (null %5.2f)  residual %6.0f uV  %0.2f us",
+                 ok ? "pass" : "MISS", name, lo_dc2, null2, lo_dc1, null1, residual_uv, time_us);
+        cases_run++;
+    endtask
+
+    task automatic set_plant(input real off2, input real slope2, input real off1, input real slope1, input real offset);
+        off2_uv       = off2;
+        slope2_uv     = slope2;
+        off1_uv       = off1;
+        slope1_uv     = slope1;
+        cmp_offset_uv = offset;
+    endtask
+
+    // One calibration with a cal_en pulse of four cycles
+    task automatic run_case(input string name);
+        bit finished;
+        raise_cal_en();
+        repeat (4) @(posedge clk);
+        #7 cal_en = 1'b0;
+        wait_done(name, finished);
+        if (finished) check_result(name);
+        repeat (5) @(posedge clk);
+    endtask
+
+    // Outputs must not move for a while
+    task automatic check_hold(input string name, input int cycles);
+        logic [16:0] snapshot;
+        snapshot = {lo_dc1, lo_dc2, rf_en, swap, cmp_en, busy, done};
+        repeat (cycles) begin
+            @(posedge clk);
+            #1;
+            if ({lo_dc1, lo_dc2, rf_en, swap, cmp_en, busy, done} !== snapshot) begin
+                check(1'b0, $sformatf("%s: outputs moved from %h to %h", name, snapshot,
+                                      {lo_dc1, lo_dc2, rf_en, swap, cmp_en, busy, done}));
+                break;
+            end
+        end
+    endtask
+
+    // Plant cases from the file
+    task automatic run_file(input string path);
+        int    fd;
+        int    count;
+        int    line_number;
+        string line;
+        string name;
+        string first;
+        real   off2;
+        real   slope2;
+        real   off1;
+        real   slope1;
+        real   offset;
+
+        fd = $fopen(path, "r");
+        if (fd == 0) begin
+            $display("ERROR cannot open plant cases %s", path);
+            $fatal(1);
+        end
+        line_number = 0;
+        while ($fgets(line, fd) != 0) begin
+            line_number++;
+            if ($sscanf(line, "%s", first) != 1 || first.substr(0, 0) == "#") continue;
+            count = $sscanf(line, "%s %f %f %f %f %f", name, off2, slope2, off1, slope1, offset);
+            if (count != 6 || slope2 <= 0.0 || slope1 <= 0.0) begin
+                check(1'b0, $sformatf("%s line %0d cannot be read", path, line_number));
+                continue;
+            end
+            set_plant(off2, slope2, off1, slope1, offset);
+            run_case(name);
+        end
+        $fclose(fd);
+    endtask
+
+    // Sequence checks
+    task automatic run_sequences();
+        bit finished;
+        int rises;
+        logic [5:0] first_dc1;
+        logic [5:0] first_dc2;
+        real reference_us;
+        real disturbed_us;
+
+        // Held-high cal_en starts one calibration only
+        set_plant(12000, 1250, -12125, 1250, 1000);
+        rises = busy_rises;
+        raise_cal_en();
+        wait_done("held cal_en", finished);
+        if (finished) check_result("held_cal_en");
+        reference_us = (done_time - start_time) / 1000.0;
+        check_hold("held cal_en after done", HOLD_CYCLES);
+        check(busy_rises - rises == 1, $sformatf("held cal_en: busy rose %0d times", busy_rises - rises));
+        cal_en = 1'b0;
+        repeat (5) @(posedge clk);
+
+        // One-cycle pulse
+        set_plant(-17080, 1400, 13420, 1100, -4400);
+        rises = busy_rises;
+        raise_cal_en();
+        #(CLOCK_PERIOD) cal_en = 1'b0;
+        wait_done("one-cycle pulse", finished);
+        if (finished) check_result("one_cycle_pulse");
+        check_hold("one-cycle pulse after done", HOLD_CYCLES);
+        check(busy_rises - rises == 1, $sformatf("one-cycle pulse: busy rose %0d times", busy_rises - rises));
+
+        // Codes and done hold while the comparator toggles
+        first_dc1 = lo_dc1;
+        first_dc2 = lo_dc2;
+        scramble = 1'b1;
+        check_hold("hold after done with cmp toggling", HOLD_CYCLES);
+        scramble = 1'b0;
+        check(lo_dc1 === first_dc1 && lo_dc2 === first_dc2, "codes changed after done");
+
+        // Second rising edge after done, on another plant
+        set_plant(-27477, 1290, 16588, 1160, -6960);
+        rises = busy_rises;
+        raise_cal_en();
+        repeat (2) @(posedge clk);
+        #7 cal_en = 1'b0;
+        repeat (3) @(posedge clk);
+        #1 check(done === 1'b0 && busy === 1'b1, $sformatf("second edge: done %b busy %b after the start", done, busy));
+        wait_done("second edge", finished);
+        if (finished) check_result("second_edge");
+        check(busy_rises - rises == 1, $sformatf("second edge: busy rose %0d times", busy_rises - rises));
+
+        // Rising edges while busy are ignored
+        set_plant(27429, 1230, -8128, 1270, 7380);
+        rises = busy_rises;
+        raise_cal_en();
+        repeat (3) @(posedge clk);
+        #7 cal_en = 1'b0;
+        repeat (17) @(posedge clk);
+        #9 cal_en = 1'b1;
+        repeat (4) @(posedge clk);
+        #5 cal_en = 1'b0;
+        repeat (30) @(posedge clk);
+        #21 cal_en = 1'b1;
+        wait_done("edges while busy", finished);
+        if (finished) check_result("edges_while_busy");
+        disturbed_us = (done_time - start_time) / 1000.0;
+        check(magnitude(disturbed_us - reference_us) < 0.001,
+              $sformatf("edges while busy: %0.3f us against %0.3f us undisturbed", disturbed_us, reference_us));
+        check_hold("edges while busy after done", HOLD_CYCLES);
+        check(busy_rises - rises == 1, $sformatf("edges while busy: busy rose %0d times", busy_rises - rises));
+        cal_en = 1'b0;
+        repeat (5) @(posedge clk);
+
+        // Reset in the middle of a calibration
+        rises = busy_rises;
+        raise_cal_en();
+        repeat (2) @(posedge clk);
+        #7 cal_en = 1'b0;
+        repeat (25) @(posedge clk);
+        #1 check(busy === 1'b1 && rf_en === 1'b0, "reset test: calibration not under way");
+        #16 rst_n = 1'b0;
+        #1 check_reset_state("reset asserted mid-calibration");
+        repeat (3) @(posedge clk);
+        #1 check_reset_state("reset held");
+        #11 rst_n = 1'b1;
+        check_hold("after reset release", HOLD_CYCLES);
+        check_reset_state("after reset release");
+        check(busy_rises - rises == 1, $sformatf("reset test: busy rose %0d times", busy_rises - rises));
+
+        // A calibration after that reset
+        set_plant(-5130, 1350, 5376, 1120, -6720);
+        run_case("after_reset");
+    endtask
+
+    // Main sequence
+    string cases_path;
+
+    initial begin
+        if (!$value$plusargs("cases=%s", cases_path)) begin
+            $display("ERROR no +cases=FILE given");
+            $fatal(1);
+        end
+        set_plant(0, 1250, 0, 1250, 0);
+        #(2.3 * CLOCK_PERIOD);
+        check_reset_state("in reset");
+        rst_n = 1'b1;
+        repeat (3) @(posedge clk);
+        check_reset_state("after reset");
+
+        run_file(cases_path);
+        if (cases_run == 0) begin
+            $display("ERROR no plant case in %s", cases_path);
+            $fatal(1);
+        end
+        run_sequences();
+
+        failures += flag_misses;
+        $display("cases = %0d", cases_run);
+        $display("failures = %0d", failures);
+        $display("cal_time_us = %0.3f", longest_us);
+        $finish;
+    end
+
+    // Guard
+    initial begin
+        #(10.0e6);
+        $display("ERROR bench did not finish");
+        $fatal(1);
+    end
+
+endmodule

@@ -1,0 +1,120 @@
+import math
+
+import pytest
+
+from model.mixer_model import MID, Mixer, Parameters
+
+VDD = 1.2
+R_P, R_M = 490.0, 466.0
+I_P, I_M = 1.1e-3, 1.08e-3
+SLOPE = 1.0 / (math.pi * 0.33)        # duty per volt of gate DC
+DAC = [0.85 + (code - MID) * 2.6e-3 for code in range(64)]
+
+
+def eta_p2(code, skew):
+    return 0.5 + SLOPE * (DAC[code] - DAC[MID]) + skew
+
+
+def eta_m1(code, skew):
+    return 0.5 + SLOPE * (DAC[code] - DAC[MID]) + skew
+
+
+def truth_offset(code1, code2, skew1, skew2, rf_en=True, kappa=1.0):
+    term2 = (1 - eta_p2(code2, skew2)) * R_P - eta_p2(code2, skew2) * R_M
+    term1 = (1 - eta_m1(code1, skew1)) * R_P - eta_m1(code1, skew1) * R_M
+    if not rf_en:
+        return -term2 * I_M
+    return -kappa * term2 * I_M - term1 * I_P
+
+
+def parameters(skew1=0.004, skew2=-0.003, thresholds=None, kappa=1.0):
+    """Output levels of a mixer whose pair 2 moves the output kappa times less with pair 1 on."""
+    phase2 = {}
+    for code in (24, 40):
+        eta = eta_p2(code, skew2)
+        phase2[code] = (VDD - R_P * (1 - eta) * I_M, VDD - R_M * eta * I_M)
+    phase1 = {}
+    for code1, code2 in ((24, MID), (40, MID), (24, 40)):
+        eta = eta_m1(code1, skew1)
+        pair2 = eta_p2(code2, skew2)
+        outp = VDD - R_P * (1 - eta) * I_P - R_P * (1 - pair2) * I_M
+        outm = VDD - R_M * eta * I_P - R_M * pair2 * I_M
+        # shunting scales pair 2's differential part only
+        differential = -((1 - pair2) * R_P - pair2 * R_M) * I_M * (kappa - 1.0)
+        phase1[(code1, code2)] = (outp + differential / 2, outm - differential / 2)
+    return Parameters(vdd=VDD, dac1=DAC, dac2=DAC, r_p=R_P, r_m=R_M,
+                      z_p=complex(R_P, 0), z_m=complex(R_M, 0),
+                      phase2=phase2, phase1=phase1, k2=0.09, gain=3.5,
+                      gate_ratio=(0.9, 0.9), thresholds=thresholds or {})
+
+
+def test_currents_and_duty_recovered():
+    mixer = Mixer(parameters())
+    assert mixer.i_p == pytest.approx(I_P, rel=1e-9)
+    assert mixer.i_m == pytest.approx(I_M, rel=1e-9)
+    assert mixer.eta_p2(50) == pytest.approx(eta_p2(50, -0.003), abs=1e-9)
+    assert mixer.eta_m1(10) == pytest.approx(eta_m1(10, 0.004), abs=1e-9)
+
+
+def test_offset_matches_equation_in_both_phases():
+    mixer = Mixer(parameters())
+    for code1, code2 in ((32, 32), (5, 60), (60, 5)):
+        assert mixer.offset(code1, code2) == pytest.approx(truth_offset(code1, code2, 0.004, -0.003), abs=1e-12)
+        assert mixer.offset(code1, code2, rf_en=False) == pytest.approx(
+            truth_offset(code1, code2, 0.004, -0.003, rf_en=False), abs=1e-12)
+
+
+def test_shunted_pair2_in_phase1():
+    mixer = Mixer(parameters(kappa=0.7))
+    assert mixer.kappa == pytest.approx(0.7, rel=1e-9)
+    assert mixer.i_p == pytest.approx(I_P, rel=1e-3)
+    for code1, code2 in ((32, 32), (5, 60), (60, 5)):
+        assert mixer.offset(code1, code2) == pytest.approx(
+            truth_offset(code1, code2, 0.004, -0.003, kappa=0.7), abs=20e-6)
+
+
+def test_higher_code_raises_output_in_both_searches():
+    mixer = Mixer(parameters())
+    assert mixer.offset(MID, 40, rf_en=False) > mixer.offset(MID, 24, rf_en=False)
+    assert mixer.offset(40, MID) > mixer.offset(24, MID)
+
+
+def nearest_null(values):
+    return min(range(64), key=lambda code: abs(values(code)))
+
+
+@pytest.mark.parametrize("threshold", [0.0, 4e-3, -4e-3])
+def test_search_lands_next_to_null_with_comparator_offset(threshold):
+    thresholds = {(False, False): threshold, (False, True): threshold,
+                  (True, False): threshold, (True, True): threshold}
+    mixer = Mixer(parameters(thresholds=thresholds))
+    result = mixer.calibrate()
+    null2 = nearest_null(lambda code: mixer.offset(MID, code, rf_en=False))
+    assert abs(result["code2"] - null2) <= 1
+    null1 = nearest_null(lambda code: mixer.offset(code, result["code2"]))
+    assert abs(result["code1"] - null1) <= 1
+    assert abs(mixer.offset(result["code1"], result["code2"])) < 2 * 1.3e-3
+    if threshold > 0:
+        assert result["direct2"] > result["swapped2"]
+    if threshold < 0:
+        assert result["direct2"] < result["swapped2"]
+
+
+def test_iip2_known_answer():
+    mixer = Mixer(parameters())
+    amplitude = 17.78e-3
+    term = abs(mixer.term1(MID))
+    imd2 = term * 0.09 * (0.9 * amplitude) ** 2
+    expected = 10 * math.log10(amplitude ** 2 / 0.1) + 20 * math.log10(3.5 * amplitude / imd2)
+    assert mixer.iip2_dbm(MID, amplitude) == pytest.approx(expected, abs=1e-9)
+    assert mixer.iip2_dbm(MID, 2 * amplitude) == pytest.approx(expected, abs=1e-9)
+    doubled = parameters()
+    doubled.k2 = 0.18
+    assert Mixer(doubled).iip2_dbm(MID, amplitude) == pytest.approx(expected - 6.0206, abs=1e-3)
+
+
+def test_missing_parameter_point_fails():
+    broken = parameters()
+    broken.phase1 = {key: value for key, value in broken.phase1.items() if key != (24, 40)}
+    with pytest.raises(KeyError):
+        Mixer(broken)
