@@ -1,24 +1,43 @@
-// mixer_cal for ngspice's d_cosim, with one input and one output vector
-// d_cosim takes the bits of a vector most significant first, so the instance line lists
-// clk rst_n cal_en cmp, then lo_dc1[5:0] lo_dc2[5:0] rf_en swap cmp_en busy done.
+// mixer_cal and the DACs' select decoders for ngspice's d_cosim
+// The flags and the select lines leave on two output vectors, because the d_cosim shim reads each
+// vector as one 32-bit word and folds any bit above 31 onto the low bits. Verilator lists the narrower
+// port first, and d_cosim takes the bits of a vector most significant first, so the instance line
+// takes clk rst_n cal_en cmp, then rf_en swap cmp_en busy done, then LO1_CN7..0 LO1_FN7..0 LO2_CN7..0
+// LO2_FN7..0.
 
 module mixer_cal_cosim (
     input  logic [3:0]  inputs,
-    output logic [16:0] outputs
+    output logic [4:0]  flags,
+    output logic [31:0] selects
 );
+
+    logic [5:0] lo_dc1;
+    logic [5:0] lo_dc2;
 
     mixer_cal calibration (
         .clk    (inputs[3]),
         .rst_n  (inputs[2]),
         .cal_en (inputs[1]),
         .cmp    (inputs[0]),
-        .lo_dc1 (outputs[16:11]),
-        .lo_dc2 (outputs[10:5]),
-        .rf_en  (outputs[4]),
-        .swap   (outputs[3]),
-        .cmp_en (outputs[2]),
-        .busy   (outputs[1]),
-        .done   (outputs[0])
+        .lo_dc1 (lo_dc1),
+        .lo_dc2 (lo_dc2),
+        .rf_en  (flags[4]),
+        .swap   (flags[3]),
+        .cmp_en (flags[2]),
+        .busy   (flags[1]),
+        .done   (flags[0])
+    );
+
+    lo_select select1 (
+        .code     (lo_dc1),
+        .coarse_n (selects[31:24]),
+        .fine_n   (selects[23:16])
+    );
+
+    lo_select select2 (
+        .code     (lo_dc2),
+        .coarse_n (selects[15:8]),
+        .fine_n   (selects[7:0])
     );
 
 endmodule

@@ -86,30 +86,32 @@ C {lab_pin.sym} 920 80 0 1 {name=l44 lab=VSS}
 T {0.5/1: starved tail keeps the pair near weak
 inversion up to 1.05 V CM, for high
 integration gain ahead of the latch} 990 55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -640 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -640 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -670 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 2580 -640 0 0 {name=l46 lab=LP}
 C {lab_pin.sym} 2620 -610 0 1 {name=l47 lab=SETP}
 C {lab_pin.sym} 2620 -640 0 1 {name=l48 lab=VDD}
-T {1/0.13: buffer, small load on LP} 2690 -665 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -400 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5/0.13: pull-up weaker than the pull-down for a low
+threshold, so the losing side's dip to 0.55 V
+never reaches the latch} 2690 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -400 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -430 0 1 {name=l49 lab=SETP}
 C {lab_pin.sym} 2580 -400 0 0 {name=l50 lab=LP}
 C {lab_pin.sym} 2620 -370 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 2620 -400 0 1 {name=l52 lab=VSS}
-T {0.5/0.13: buffer} 2690 -425 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -640 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/0.13: strong pull-down, same reason} 2690 -425 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -640 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3220 -670 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 3180 -640 0 0 {name=l54 lab=LM}
 C {lab_pin.sym} 3220 -610 0 1 {name=l55 lab=SETM}
 C {lab_pin.sym} 3220 -640 0 1 {name=l56 lab=VDD}
-T {1/0.13: matches M11} 3290 -665 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -400 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.5/0.13: matches M11} 3290 -665 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -400 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -430 0 1 {name=l57 lab=SETM}
 C {lab_pin.sym} 3180 -400 0 0 {name=l58 lab=LM}
 C {lab_pin.sym} 3220 -370 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 3220 -400 0 1 {name=l60 lab=VSS}
-T {0.5/0.13: matches M12} 3290 -425 0 0 0.2 0.2 {}
+T {1/0.13: matches M12} 3290 -425 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -160 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -190 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 2580 -160 0 0 {name=l62 lab=SETM}
