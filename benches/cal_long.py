@@ -61,8 +61,8 @@ Rrst rsts rst 50
 Rcalen calens calen 50
 
 * calibration logic
-* d_cosim drives every output low until its first evaluation, which turns on all the DAC
-* switches at once. Reset is held for two clock edges to cover it.
+* The d_cosim outputs read 0 until the model first runs and keep Verilator's zero state until a
+* clock edge meets reset, so reset is held over two clock edges before the codes are trusted.
 .model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p
 Ain [clk rst calen cmpout] [clk_d rst_d calen_d cmp_d] to_digital
 .model calibration d_cosim simulation="{library}"
@@ -111,7 +111,7 @@ echo "bench done"
 
 
 def run(text, folder):
-    """Run the deck in the folder; our own stops interrupt the transient, any other interruption fails."""
+    """Run the deck in the folder. The deck's own stops interrupt the transient, and any other interruption fails."""
     path = os.path.join(folder, "cal_long.sp")
     log_path = os.path.join(folder, "cal_long.log")
     with open(path, "w") as handle:

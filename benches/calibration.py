@@ -219,7 +219,16 @@ def window(span):
 
 
 def extract_parameters(folder, vdd):
-    log = run(static_deck(), "static", folder)
+    """Run the static and parameter decks in the run folder, then read them."""
+    run(static_deck(), "static", folder)
+    run(parameter_deck(), "parameters", folder)
+    return read_parameters(folder, vdd)
+
+
+def read_parameters(folder, vdd):
+    """Model parameters from the logs and waveforms that the two decks left in a run folder."""
+    with open(os.path.join(folder, "static.log")) as handle:
+        log = handle.read()
     dac = {int(row[0]): row[1:] for row in echoed(log, "dac")}
     if sorted(dac) != list(range(64)):
         raise SimulationError("DAC sweep is incomplete")
@@ -231,7 +240,6 @@ def extract_parameters(folder, vdd):
     load_m = echoed(log, "loadm")[0]
     gate_ratio = tuple(echoed(log, "gate")[0])
 
-    run(parameter_deck(), "parameters", folder)
     time, outp, outm, rf = read_wrdata(os.path.join(folder, "parameters.txt"), ["v(outp)", "v(outm)", "v(rf)"])
     levels = {name: (mean(time, outp, *window(state[4])), mean(time, outm, *window(state[4])))
               for name, state in STATES.items()}
@@ -253,6 +261,7 @@ def extract_parameters(folder, vdd):
     )
     extras = {
         "i_m_shift_pct": 100.0 * (i_m_phase1 / i_m_phase2 - 1.0),
+        "i_m_shift_abs_pct": 100.0 * abs(i_m_phase1 / i_m_phase2 - 1.0),
         "load_imbalance_pct": 100.0 * (load_p[0] - load_m[0]) / (0.5 * (load_p[0] + load_m[0])),
         "vmid1_mv": 1e3 * dac[MID][2], "vmid2_mv": 1e3 * dac[MID][3],
     }

@@ -10,8 +10,8 @@ from dataclasses import dataclass, field
 
 CODES = 64
 MID = 32
-LOW = 24
-HIGH = 40
+LOW = 36
+HIGH = 52
 
 
 @dataclass

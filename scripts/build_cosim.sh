@@ -25,6 +25,7 @@ if [[ ! -s $library ]]; then
     echo "cosim: vlnggen did not build $library" >&2
     exit 1
 fi
+
 # The benches' instance lines take the flags ahead of the selects, which is the order Verilator chose.
 ports=$(sed -n 's/^VL_DATA([0-9]*, *\([A-Za-z_]*\),.*/\1/p' mixer_cal_cosim_obj_dir/outputs.h | paste -sd ' ')
 if [[ $ports != "flags selects" ]]; then

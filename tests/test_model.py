@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from model.mixer_model import MID, Mixer, Parameters
+from model.mixer_model import HIGH, LOW, MID, Mixer, Parameters
 
 VDD = 1.2
 R_P, R_M = 490.0, 466.0
@@ -30,11 +30,11 @@ def truth_offset(code1, code2, skew1, skew2, rf_en=True, kappa=1.0):
 def parameters(skew1=0.004, skew2=-0.003, thresholds=None, kappa=1.0):
     """Output levels of a mixer whose pair 2 moves the output kappa times less with pair 1 on."""
     phase2 = {}
-    for code in (24, 40):
+    for code in (LOW, HIGH):
         eta = eta_p2(code, skew2)
         phase2[code] = (VDD - R_P * (1 - eta) * I_M, VDD - R_M * eta * I_M)
     phase1 = {}
-    for code1, code2 in ((24, MID), (40, MID), (24, 40)):
+    for code1, code2 in ((LOW, MID), (HIGH, MID), (LOW, HIGH)):
         eta = eta_m1(code1, skew1)
         pair2 = eta_p2(code2, skew2)
         outp = VDD - R_P * (1 - eta) * I_P - R_P * (1 - pair2) * I_M
@@ -115,6 +115,6 @@ def test_iip2_known_answer():
 
 def test_missing_parameter_point_fails():
     broken = parameters()
-    broken.phase1 = {key: value for key, value in broken.phase1.items() if key != (24, 40)}
+    broken.phase1 = {key: value for key, value in broken.phase1.items() if key != (LOW, HIGH)}
     with pytest.raises(KeyError):
         Mixer(broken)

@@ -117,7 +117,7 @@ C {lab_pin.sym} 2620 -190 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 2580 -160 0 0 {name=l62 lab=SETM}
 C {lab_pin.sym} 2620 -130 0 1 {name=l63 lab=STACK1}
 C {lab_pin.sym} 2620 -160 0 1 {name=l64 lab=VDD}
-T {2/0.13: series PMOS, twice
+T {2/0.13: series pull-up, four times
 the NMOS width} 2690 -185 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 80 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 50 0 1 {name=l65 lab=STACK1}

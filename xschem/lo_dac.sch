@@ -13,18 +13,18 @@ C {iopin.sym} -600 -480 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -600 -450 0 0 {name=p6 lab=VSS}
 
 T {coarse string, 100 uA} -100 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RTOP w=1e-6 l=10.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RTOP w=1e-6 l=11.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=T8}
-T {2.67 kohm puts code 63 at 0.93 V} 40 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RC[7:0] w=4e-6 l=3.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {3.0 kohm sets 100 uA through the string} 40 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RC[7:0] w=4e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -180 0 0 {name=l3 lab=T8,T7,T6,T5,VMID,T3,T2,T1}
 C {lab_pin.sym} 0 -120 0 0 {name=l4 lab=T7,T6,T5,VMID,T3,T2,T1,T0}
-T {208 ohm segments of 8 codes; 4 um wide for matching} 40 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RBOT w=1e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {130 ohm segments of 8 codes, 1.6 mV a code; 4 um wide for matching} 40 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RBOT w=1e-6 l=7.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l5 lab=T0}
 C {lab_pin.sym} 0 30 0 0 {name=l6 lab=NB}
-T {1.7 kohm over the replica puts code 32 near 0.79 V at typ; VMID is the code-32 tap} 40 -10 0 0 0.2 0.2 {}
+T {2.0 kohm over the replica puts code 32 near 0.82 V at typ; VMID is the code-32 tap} 40 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 150 0 0 {name=MREP l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l29 lab=NB}
 C {lab_pin.sym} -40 150 0 0 {name=l30 lab=NB}
@@ -49,7 +49,7 @@ T {fine string and selects} 700 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 800 -300 0 0 {name=RF[7:0] w=0.5e-6 l=6.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -330 0 0 {name=l15 lab=FH,F7,F6,F5,F4,F3,F2,F1}
 C {lab_pin.sym} 800 -270 0 0 {name=l16 lab=F7,F6,F5,F4,F3,F2,F1,FL}
-T {3.3 kohm units, 64 times a coarse segment, so loading compresses it 1.5%} 840 -310 0 0 0.2 0.2 {}
+T {3.3 kohm units, 200 times a coarse segment, so loading compresses it 0.5%} 840 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -150 0 0 {name=MF[7:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -180 0 0 {name=l17 lab=F7,F6,F5,F4,F3,F2,F1,FL}
 C {lab_pin.sym} 780 -150 0 0 {name=l18 lab=FN[7:0]}
