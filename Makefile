@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/mixer.toml
 PYTHON ?= python3
 
-.PHONY: all netlist typ corners mc core-extract cal-model cal-long flow datasheet test unit signoff clean
+.PHONY: schematics all netlist typ corners mc core-extract cal-model cal-long flow datasheet test unit signoff clean
 
 all: typ
 
@@ -37,8 +37,8 @@ mc: netlist
 	  signoff sim $(CONFIG) calibration --corner $$corner --samples 5 || exit 1; \
 	done
 
-core-extract: netlist
-	signoff extract signoff/mixer_core.toml mixer_core
+core-extract:
+	@echo "core-extract: mixer_core has no layout yet (see signoff/pending)"; exit 1
 
 cal-model:
 	$(PYTHON) -m model.sweep
@@ -67,3 +67,7 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# comparator.sch and input_swap.sch are generated
+schematics:
+	$(PYTHON) scripts/schematic/make_cells.py xschem

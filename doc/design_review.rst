@@ -37,9 +37,9 @@ the specification, and finding 17 is the review of the one architecture change m
      - With RF_EN low the outputs rise to about 1 V, beyond the first comparator's input range.
      - serious
      - NMOS-input StrongARM for 0.58 to 1.05 V, one mirror ratio of 12.5.
-     - Comparator offset and resolution at both common modes, each corner (block runs recorded
-       in the design notes); the per-phase threshold inside the whole mixer is not yet measured
-       and is on the pending list.
+     - Block runs of the comparator at 0.58, 0.6, 1.0 and 1.05 V and every corner (offset, 0.5 mV
+       resolution, delay), recorded in the design notes. The per-phase threshold inside the whole
+       mixer is not measured yet and is on the pending list.
    * - 4
      - With RF_EN low the LO ripple at the comparator is about 16 mV and the swap does not cancel it.
      - serious
@@ -67,7 +67,9 @@ the specification, and finding 17 is the review of the one architecture change m
      - IMD2 at -30 dBm tones sat under the transient's numerical noise.
      - serious
      - Tones at -25 dBm.
-     - The 6 dB step and reltol runs are not recorded yet (pending).
+     - Recorded once on the final transient of the calibration bench, which the two-tone bench
+       shares (slow_cold, seed 4): a 6 dB step of both tones moved IMD2 by 11.3 dB, and
+       reltol 1e-5 moved IIP2 by 0.18 dB.
    * - 9
      - A 0.75 V switch gate left DP near the gm devices' Vdsat at slow_cold.
      - serious

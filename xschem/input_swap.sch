@@ -32,8 +32,8 @@ C {lab_pin.sym} 620 -670 0 1 {name=l9 lab=INP}
 C {lab_pin.sym} 580 -640 0 0 {name=l10 lab=SWAPB}
 C {lab_pin.sym} 620 -610 0 1 {name=l11 lab=MIDP}
 C {lab_pin.sym} 620 -640 0 1 {name=l12 lab=VSS}
-T {6/0.13 ng=2: with the PMOS, below 4 kohm
-at 0.58 V CM in slow_cold} 690 -665 0 0 0.2 0.2 {}
+T {6/0.13 ng=2: with the PMOS, at most 5 kohm
+(0.58 V CM, slow_cold), small against R1} 690 -665 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=M4 l=0.13u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 1 {name=l13 lab=INP}
 C {lab_pin.sym} 580 -400 0 0 {name=l14 lab=SWAP}

@@ -44,6 +44,45 @@ two coarse switches put across the chosen segment, with one-hot active-low selec
 DAC). The selects are decoded from the six-bit code in logic. The whole mixer then ran 100 ns in
 37 s.
 
+**Offset of 5.8 mV at fast_hot after calibration.** With 2.6 mV of gate DC a code, one code
+moved the output by up to 3 mV at fast_hot, and the search floors each null, so the residual
+alone could reach the limit. Fix: 130 ohm coarse segments for 1.7 mV a code, and the model's
+measurement codes moved to 36 and 52 so that they bracket the nulls (43 to 48) instead of
+extrapolating past them. Every code step stays positive (1.73 to 2.30 mV at typ).
+
+## comparator and input_swap
+
+Block runs of the pair, sources of 400 ohm in parallel with 6.6 pF, schematic netlists. The
+offset with nominal devices is under 1 uV at every corner and at 0.58 to 1.05 V of common mode,
+the pair resolves +-0.5 mV, and clock to output takes 4.6 to 6.3 ns. Over seeds 6 to 25 at typ
+and 1.0 V the offset sigma is 1.6 mV, and 2.2 mV at slow_cold over ten seeds, under the 4 mV
+budget. The low-pass has a 7 ns time constant at typ (5.9 ns at fast_hot, 10.3 ns at slow_cold),
+leaves at most 0.19 mV of a 16 mV ripple at 2.35 GHz, settles a 20 mV step to 0.5 mV in 42 ns
+at worst and loads each output with 0.41 to 0.47 pF. Inside a cycle the kickback swings the
+filter node by up to 14 mV differential and 250 mV common mode, and it recovers to under
+0.27 mV before the next sample.
+
+**Offset beyond 20 mV at 1.0 V of common mode.** With a strong tail (4/0.13 um) the tail node
+followed the input common mode, the input pair went into triode at once, and the cross-coupled
+NMOS mismatch reached the input with a gain of 1.5 to 1.8. Fix: a current-starved tail
+(0.5/1 um) and 12/1 um cross-coupled NMOS.
+
+**Slow decisions with a weaker tail.** A 0.3/4 um tail took 11 to 12 ns, and the losing side's
+drain kicked 1 mV back into the filter node at the next sample, which flipped a +0.5 mV decision
+after a -10 mV one at slow_cold. The 0.5/1 um tail gives 4.6 to 6.3 ns.
+
+**Switch resistance at low common mode.** 1/2 um transmission gates reached 35 kohm at 0.58 V
+in slow_cold, where both devices sit near threshold, and the filter's time constant went to
+23 ns. Fix: 6/12 um switches with two fingers and 18 kohm filter resistors.
+
+**Glitch on OUT.** The losing latch node dips to 0.55 V at slow_cold, and symmetric buffers
+passed 0.64 V to the NOR latch's reset input. Skewed buffers (0.5/0.13 um PMOS, 1/0.13 um NMOS)
+bring the dip to 0.13 V.
+
+**Booster against kickback.** A tail booster driven by the buffers held itself on through
+precharge. With a series device on CLK it worked but did not reduce the kickback, so it was
+removed.
+
 ## Calibration model
 
 **Load resistance read 20% low.** An AC test current into OUTP with the mixer biased read 392
@@ -56,6 +95,21 @@ output in phase 1 from the phase-2 run. With pair 1 switching, pair 1's switches
 and a step of LO_DC2 moved the output only 0.71 to 0.83 times as much as with RF_EN low. Fix: a
 third phase-1 state steps LO_DC2, and the model scales pair 2 by that ratio (kappa). At typ with
 seed 1 the model then predicted -0.33 mV against -0.85 mV on the transistors at the same codes.
+
+**Transistor IIP2 after calibration stops near 26 dBm at slow_cold.** The first `signoff run`
+gave 26 to 28 dBm at slow_cold against 45 to 53 dBm from the model. A rerun with reltol 1e-5
+moved the figure by 0.2 dB, so it is not numerical. At slow_cold sample 4, LO_DC1 at 37, 43 and
+49 gave IIP2 of 36.5, 26.1 and 20.6 dBm with offsets of -13.4, -1.0 and +9.4 mV: the IMD2 null
+lies six codes away from the offset null. Pair 2's share of the offset therefore changes between
+RF_EN low and high by more than the kappa scaling, so the LO_DC2 search in phase 2 does not null
+it for phase 1, and LO_DC1 absorbs the difference into term 1. We suspect the switches, which
+reach triode at the LO peaks when the outputs sit near 0.51 V at slow_cold, so that pair 2's
+split follows the output levels that pair 1 sets. Two attempts at slow_cold with five seeds, each a `signoff sim` of the calibration bench:
+an LO of 0.25 V at the gates gave 28.4 to 30.5 dBm, and the same LO with the DAC window 15 mV
+lower gave 28.0 to 30.5 dBm. Neither lifts every sample over 30 dBm, so the switches' headroom
+is not the whole cause. The pattern fits IMD2 made in the switching pair itself (the RF voltage
+on DP moves the switching instants of mismatched switches), which the offset search cannot see.
+Not fixed yet.
 
 ## Calibration logic
 
