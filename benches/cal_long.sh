@@ -16,7 +16,7 @@ done
 
 bash "$root/scripts/build_cosim.sh"
 
-# The kit's init file loads the PSP models; ngspice reads it from here rather than from HOME.
+# ngspice reads the kit's init file (the OSDI models) from the run folder, so HOME plays no part.
 mkdir -p "$work/init"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/init/"
 export SPICE_USERINIT_DIR=$work/init

@@ -10,8 +10,8 @@ Xmix rf lop lom iref outp outm
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 
-* LO, 50 ohm differential; 0.367 V from the source gives 0.33 V at the switch gates
-.param alo=0.367
+* LO, 50 ohm differential; 0.278 V from the source gives 0.25 V at the switch gates
+.param alo=0.278
 Vlop lops 0 sin(0 {alo} 2.35g)
 Rlop lops lop 50
 Vlom loms 0 sin(0 {-alo} 2.35g)

@@ -9,7 +9,7 @@ LO = 2.35e9
 F1 = 2.36e9
 F2 = 2.38e9
 TONE_AMPLITUDE = 17.78e-3      # -25 dBm into 50 ohm
-LO_AMPLITUDE = 0.367           # at the source; 0.33 V reaches the switch gates
+LO_AMPLITUDE = 0.278           # at the source; 0.25 V reaches the switch gates
 EDGE = 0.2e-9
 
 
