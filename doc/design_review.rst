@@ -73,7 +73,8 @@ the specification, and finding 17 is the review of the one architecture change m
    * - 9
      - A 0.75 V switch gate left DP near the gm devices' Vdsat at slow_cold.
      - serious
-     - 0.85 V at code 32.
+     - A switch replica at the bottom of each DAC string, so the gate DC follows the switches'
+       threshold over the corners (about 0.82 V at code 32 at typ).
      - ``conversion`` prints ``vds_margin_mv`` at every corner (project row, at least 50 mV).
    * - 10
      - The search floors each null, so term 1 can end up to two codes off.

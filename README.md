@@ -24,12 +24,36 @@ Wireless Receivers" (translated title), Journal of the IEEK, 2006, Section III.
 
 ## Results
 
-Figures from `signoff run signoff/mixer.toml` (RUN1 below), schematic netlists of every leaf
+Figures from one `signoff run signoff/mixer.toml` of this tree on 8 cores, schematic netlists of every leaf
 with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted layout.
 "Model" marks a figure of the calibration model, whose parameters come from transistor runs of
 the whole mixer at the same corner and seed.
 
-RESULTS_TABLE
+| Row (limit) | typ | Worst over corners | Source | Status |
+|---|---|---|---|---|
+| Conversion gain (at least 9 dB) | 11.5 dB | 10.1 dB, fast_hot | schematic, transistors | met on the schematic; no extracted core yet |
+| Offset after calibration (at most 5 mV) | 1.8 mV worst of 5 seeds | 3.0 mV, fast_hot seed 1 | transistors at the model's codes | met |
+| IIP2 after calibration (at least +30 dBm) | +43.1 dBm worst of 5 seeds | +43.1 dBm, typ seed 5 | model | met |
+| IIP2 after calibration, stretch (at least +40 dBm) | +43.1 dBm | +43.1 dBm | model | met |
+| IIP2 model against transistors at codes 32 and 32 (at most 3 dB) | 8.2 dB | typ only | model and transistors | missed, pending |
+| Whole circuit, IIP2 after calibration, typ (at least +30 dBm) | +33.7 dBm | typ only | transistors | met |
+| Whole circuit, IIP2 after calibration, every corner and seed (at least +30 dBm) | +32.3 dBm worst of 5 seeds | +31.7 dBm, slow_cold seed 3 | transistors | met |
+| Calibration time (at most 60 us) | 3.94 us | logic bench | Icarus | met |
+| Baseband bandwidth (at least 40 MHz) | 63.4 MHz | 52.6 MHz, slow_cold | transistors | met |
+| Supply power (at most 9 mW) | 3.05 mW | typ only | transistors | met |
+| Load imbalance as drawn (4.9 to 5.1%) | 5.00% | typ only | schematic | met |
+| DSB noise figure, stretch (at most 12 dB) | not built | | | pending |
+| Logic bench failures, reset unknowns (0, 0) | 0, 0 | | Icarus | met |
+| Setup and hold slack, routed logic (at least 0) | 37.8 ns, 0.132 ns | slow and fast corners | OpenROAD flow | met |
+| Router and DRC violations (0) | 0 | | OpenROAD flow | met |
+| V_DS - V_DSAT of M_P and M_M, own row (at least 50 mV) | 97 mV | 68 mV, slow_cold | transistors | met |
+| I_M shift between phases, own row (at most 1%) | 1.8 to 1.9% | 2.0%, fast_hot seed 2 | transistors | missed, pending |
+
+`make cal-long` ran the whole calibration once on transistors at typ with mixer_cal inside
+ngspice (d_cosim, Verilator): CAL_LONG_RESULT
+
+`make cal-model` on the same run folders, with comparator offsets from -10 to +10 mV, gave a
+worst offset of 1.85 mV and a worst IIP2 of +43.1 dBm on the model.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -54,7 +78,7 @@ until they are built.
 
 | Cell | Kind | Contents |
 |---|---|---|
-| mixer_core | xschem | M_P, M_M (300/0.2 um) and their 2:25 mirror; 4 pF RF coupling and 10 kohm bias; RF_EN series switch and pull-down; switch quad (60/0.13 um); loads of 39 and 41 rppd units with one cap_cmim unit each and a trim cap for equal time constants |
+| mixer_core | xschem | M_P, M_M (300/0.2 um) and their 2:25 mirror; 4 pF RF coupling and 10 kohm bias; RF_EN series switch and pull-down; switch quad (40/0.13 um); loads of 39 and 41 rppd units with one cap_cmim unit each and a trim cap for equal time constants |
 | lo_bias | xschem | 0.7 pF LO coupling and 5 kohm gate bias for one switch pair |
 | lo_dac | xschem | Two-step rppd string: eight coarse segments over a switch replica, a fine string across the chosen segment, one-hot active-low selects (24 PMOS); VMID is the code-32 tap |
 | input_swap | xschem | Four transmission gates and an inverter, then an RC low-pass on each side (7 ns at typ) |
@@ -90,7 +114,7 @@ ignored, and the codes and done hold until the next rising edge or reset.
 | flow | command | mixer_cal through the stock OpenROAD flow, slow and fast corners, 5% derate | setup_slack_ns, hold_slack_ns, violations | 120 s |
 
 A whole `signoff run` holds 3 conversion runs, 16 calibration runs, one twotone run, the logic
-and flow benches and the reruns of three planted faults. CI_TIME
+and flow benches and the reruns of three planted faults. That run took 21 minutes on 8 cores (102 CPU-minutes, with a cal-long run beside it), so two cores need about 55 minutes.
 
 `make cal-model` reruns the model on every saved calibration run folder with comparator offsets
 from -10 to +10 mV and writes build/cal_model/records.csv. `make datasheet` writes
@@ -100,7 +124,7 @@ transistors through d_cosim (`make cal-long`) are on the pending list.
 The final transient of the calibration bench was checked once at slow_cold with seed 4: a 6 dB
 step of both tones moved IMD2 by 11.3 dB, and reltol 1e-5 moved IIP2 by 0.18 dB.
 
-The LO (2.35 GHz) and the tones (2.36 and 2.38 GHz, -25 dBm each) share a 10 MHz period, so
+The LO (2.35 GHz, 0.25 V peak at each switch gate from a 50 ohm differential source) and the tones (2.36 and 2.38 GHz, -25 dBm each) share a 10 MHz period, so
 every window holds whole periods. IMD2 is half the difference of the 20 MHz phasors with tone 2
 at 0 and at 180 degrees, which removes the 2(f1 - fLO) product that falls on the same bin.
 Input power is referred to 50 ohm at the RF pin.

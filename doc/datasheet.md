@@ -9,23 +9,25 @@ and seed. No layout is drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion voltage gain, RF port to differential baseband, extracted core | at least 9 | 10.403 | dB | fast_hot | 10.403 | 12.979 | met on the schematic |
-| Differential output offset after calibration, transistors at the model's codes, 5% load imbalance and mismatch | at most 5 | 5.8314 | mV | fast_hot sample 2 | 0.97356 | 5.8314 | missed on the schematic |
-| IIP2 after calibration, model, 5% load imbalance and mismatch | at least 30 | 40.388 | dBm | fast_hot sample 2 | 40.388 | 64.661 | met on the schematic |
-| IIP2 of the model against the extracted transistors at the mid codes, before calibration | at most 3 | 1.0838 | dB | typ | 1.0838 | 1.0838 | met on the schematic |
+| Conversion voltage gain, RF port to differential baseband, extracted core | at least 9 | 10.137 | dB | fast_hot | 10.137 | 12.787 | met on the schematic |
+| Differential output offset after calibration, transistors at the model's codes, 5% load imbalance and mismatch | at most 5 | 3.0479 | mV | fast_hot sample 1 | 0.089751 | 3.0479 | met on the schematic |
+| IIP2 after calibration, model, 5% load imbalance and mismatch | at least 30 | 43.065 | dBm | typ sample 5 | 43.065 | 56.873 | met on the schematic |
+| IIP2 of the model against the extracted transistors at the mid codes, before calibration | at most 3 | 8.1944 | dB | typ | 8.1944 | 8.1944 | missed on the schematic |
 | Calibration done after enable, 20 MHz clock, logic bench | at most 60 | 3.937 | us | typ | 3.937 | 3.937 | met |
-| Baseband -3 dB bandwidth, transistors | at least 40 | 56.752 | MHz | slow_cold | 56.752 | 84.634 | met on the schematic |
-| Supply power while active, transistors | at most 9 | 3.2531 | mW | typ | 3.2531 | 3.2531 | met on the schematic |
+| Baseband -3 dB bandwidth, transistors | at least 40 | 52.555 | MHz | slow_cold | 52.555 | 78.348 | met on the schematic |
+| Supply power while active, transistors | at most 9 | 3.0501 | mW | typ | 3.0501 | 3.0501 | met on the schematic |
 | Load imbalance (R_LP - R_LM) / R_L as drawn, the condition of the offset and IIP2 rows | at least 4.9, at most 5.1 | 4.9999 | % | typ | 4.9999 | 4.9999 | met on the schematic |
-| IIP2 after calibration, model, 5% load imbalance and mismatch (stretch) | at least 40 | 40.388 | dBm | fast_hot sample 2 | 40.388 | 64.661 | met on the schematic (stretch) |
+| IIP2 after calibration, model, 5% load imbalance and mismatch (stretch) | at least 40 | 43.065 | dBm | typ sample 5 | 43.065 | 56.873 | met on the schematic (stretch) |
 | DSB noise figure at a 1 MHz output, estimate from .noise with the quad held in one state (stretch) | at most 12 |  | dB |  |  |  | not measured (stretch) |
-| Whole circuit on transistors at the model's codes, nominal devices: IIP2 after calibration | at least 30 | 31.951 | dBm | typ | 31.951 | 31.951 | met on the schematic |
-| Whole circuit on transistors at the model's codes, every corner with mismatch: IIP2 after calibration | at least 30 | 26.092 | dBm | slow_cold sample 4 | 26.092 | 40.197 | missed on the schematic |
+| Whole circuit on transistors at the model's codes, nominal devices: IIP2 after calibration | at least 30 | 33.698 | dBm | typ | 33.698 | 33.698 | met on the schematic |
+| Whole circuit on transistors at the model's codes, every corner with mismatch: IIP2 after calibration | at least 30 | 31.72 | dBm | slow_cold sample 3 | 31.72 | 46.268 | met on the schematic |
 | Self-checking logic bench around the model: failed checks | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 37.767 | ns | typ | 37.767 | 37.767 | met |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 | 0.132 | ns | typ | 0.132 | 0.132 | met |
 | Router and DRC violations of the routed logic | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Least V_DS - V_DSAT of M_P and M_M over the conversion window | at least 50 | 68.39 | mV | slow_cold | 68.39 | 126.24 | met on the schematic |
+| Change of I_M between RF_EN high and low, magnitude | at most 1 | 2.0234 | % | fast_hot sample 2 | 1.4559 | 2.0234 | missed on the schematic |
 
 ## Conversion gain against IF
 

@@ -15,7 +15,7 @@ because DP sits near 0.3 V while the diode sits at 0.49 V. The longer gm devices
 about 1.2 mA, which the calibration bench prints as `i_p_ma`.
 
 **DP at 0.23 V with 20 um switches.** The switches needed 0.62 V of V_GS at 0.85 V of gate DC.
-Fix: 60 um switches. Longer switches (0.2 um) were tried for their output resistance and
+Fix: 60 um switches, later narrowed to 40 um (see the IMD2 floor below). Longer switches (0.2 um) were tried for their output resistance and
 failed badly at fast_hot (6.5 dB), because their lower threshold lifts DP and pushes them
 towards triode. We kept 0.13 um.
 
@@ -23,9 +23,9 @@ towards triode. We kept 0.13 um.
 and the switches lose V_DS, so the differential output is shunted around the LO crossings.
 A ratio-metric DAC window cannot follow the threshold. Fix: the bottom of each DAC string is a
 diode-connected replica of a switch at its current density, so the gate DC follows the switches'
-threshold, and the window is centred 60 mV lower (code 32 near 0.79 V at typ). Scratch runs of
+threshold, and the window is centred lower (code 32 near 0.82 V at typ). Scratch runs of
 `conversion` gave 10.3 dB at fast_hot and a V_DS - V_DSAT margin of 102 mV at slow_cold.
-This departs from the 0.85 V of the original plan on purpose.
+The gate DC thus departs from a fixed 0.85 V on purpose.
 
 **I_M moves 1.7% between phases.** With RF_EN low the outputs rise by 0.3 V, DM follows them a
 little through the switches' finite output resistance, and M_M's DIBL adds current. The
@@ -107,9 +107,11 @@ reach triode at the LO peaks when the outputs sit near 0.51 V at slow_cold, so t
 split follows the output levels that pair 1 sets. Two attempts at slow_cold with five seeds, each a `signoff sim` of the calibration bench:
 an LO of 0.25 V at the gates gave 28.4 to 30.5 dBm, and the same LO with the DAC window 15 mV
 lower gave 28.0 to 30.5 dBm. Neither lifts every sample over 30 dBm, so the switches' headroom
-is not the whole cause. The pattern fits IMD2 made in the switching pair itself (the RF voltage
-on DP moves the switching instants of mismatched switches), which the offset search cannot see.
-Not fixed yet.
+is not the whole cause. Wider switches (120 um) made it worse, 21.7 to 24.6 dBm. Narrower
+switches (40 um, ng = 16) with the 0.25 V LO gave 31.7 to 33.2 dBm at slow_cold over the five
+seeds, with the V_DS - V_DSAT margin at 68 mV and fast_hot gain at 10.1 dB, and that is the
+design now. The narrower switches run at a higher overdrive and stay in saturation over more of
+the LO cycle, so pair 2's current split depends less on the output levels that pair 1 sets.
 
 ## Calibration logic
 
