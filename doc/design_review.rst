@@ -31,8 +31,8 @@ the specification, and finding 17 is the review of the one architecture change m
      - serious
      - A series switch (MSER) opens the bias path while RF_EN is low.
      - ``calibration`` prints ``i_m_shift_pct`` from operating points with RF_EN high and low.
-       It reads 1.7% at typ, above the 1% aim, for a cause other than the pull-down
-       (see the design notes), and stands on the pending list.
+       It reads 1.5 to 2.0% over corners and seeds, above the 1% aim, for a cause other than
+       the pull-down (see the design notes), and stands on the pending list.
    * - 3
      - With RF_EN low the outputs rise to about 1 V, beyond the first comparator's input range.
      - serious
@@ -98,8 +98,10 @@ the specification, and finding 17 is the review of the one architecture change m
        would drive both codes to 0.
      - serious
      - OUT = 1 when INP is above INM; a bit is kept while cmp XOR swap is 0.
-     - The ``logic`` bench's plant uses that polarity. The transistor-level calibration
-       (``make cal-long``) is not built yet (pending).
+     - The ``logic`` bench's plant uses that polarity, and ``make cal-long`` runs the whole
+       calibration on transistors with mixer_cal in d_cosim, where a reversed polarity would run
+       both searches to code 0. A threshold run that fails on the opposite polarity inside the
+       whole mixer is not built yet (pending).
    * - 14
      - No bench used the extracted core, and no configuration checked its layout.
      - serious

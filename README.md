@@ -50,7 +50,11 @@ the whole mixer at the same corner and seed.
 | I_M shift between phases, own row (at most 1%) | 1.8 to 1.9% | 2.0%, fast_hot seed 2 | transistors | missed, pending |
 
 `make cal-long` ran the whole calibration once on transistors at typ with mixer_cal inside
-ngspice (d_cosim, Verilator): CAL_LONG_RESULT
+ngspice (d_cosim, Verilator), nominal devices. Both searches ran
+32, 48, 40, 44, 42, 43 direct and swapped and stored 42; done came 4.18 us after reset release
+plus the synchroniser, and the offset 100 ns after done was -0.80 mV. The model's search on the
+same corner, in the calibration bench, returned the same codes, 42 and 42. That run took 32
+CPU-minutes and is recorded, not gating.
 
 `make cal-model` on the same run folders, with comparator offsets from -10 to +10 mV, gave a
 worst offset of 1.85 mV and a worst IIP2 of +43.1 dBm on the model.

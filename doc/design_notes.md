@@ -123,3 +123,15 @@ It is now sized from the parameters.
 
 **Slow detailed routing.** The platform's routing tracks miss the cells' grid. Tracks at the
 cell pitch and a layer adjustment cut routing from 104 s to 57 s.
+
+## Calibration on transistors (cal-long)
+
+**Select lines scrambled in d_cosim.** One 37-bit output vector gave nonsense one-hot groups,
+because ngspice's d_cosim support reads each output port as a 32-bit word and folded bits 32 to
+36 onto bits 0 to 4. Fix: two output ports, five flags and 32 selects. Verilator puts the
+narrower port first, and scripts/build_cosim.sh fails if that order changes.
+
+**Stop at done read as a failure.** The deck stops the transient when done rises and resumes
+for the offset window, and ngspice reports each stop as an interrupted simulation. The cal-long
+runner accepts an interruption only right after the deck's own stop condition.
+
