@@ -51,8 +51,8 @@ the whole mixer at the same corner and seed.
 
 `make cal-long` ran the whole calibration once on transistors at typ with mixer_cal inside
 ngspice (d_cosim, Verilator), nominal devices. Both searches ran
-32, 48, 40, 44, 42, 43 direct and swapped and stored 42; done came 4.18 us after reset release
-plus the synchroniser, and the offset 100 ns after done was -0.80 mV. The model's search on the
+32, 48, 40, 44, 42, 43 direct and swapped and stored 42; done rose at 4.18 us, 3.9 us after the
+cal_en edge at 0.26 us, and the offset over 100 ns after done was -0.80 mV. The model's search on the
 same corner, in the calibration bench, returned the same codes, 42 and 42. That run took 32
 CPU-minutes and is recorded, not gating.
 
