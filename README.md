@@ -10,16 +10,17 @@ calibration always has work to do. The technique is the duty-cycle cancellation 
 Wireless Receivers" (translated title), Journal of the IEEK, 2006, Section III.
 
 ```
-             LOP/LOM (50 ohm, AC)                              VDD
-                 |                                              |
-        +--------+--------+                             +-------+-------+
-        | lo_bias x2      |<-- VOUT, VMID -- lo_dac x2  | mixer_core    |--- OUTP/OUTM --+--> next stage
-        | C coupling,     |                  (one-hot   | gm pair, quad |                |
-        | R to gate DC    |                   selects)  | loads R // C  |   input_swap (swap, 8 ns RC)
-        +--------+--------+                     ^       +-------+-------+                |
-                 +--- GP1 GM1 GP2 GM2 --------->|               ^  ^             comparator --> CMP_OUT
-                                                |   RF (50 ohm) +  +-- IREF 100 uA, RF_EN     ^
-   mixer_cal (SystemVerilog, 20 MHz): cal_en, cmp -> LO_DC1, LO_DC2, rf_en, swap, cmp_en, done
+   LOP/LOM (50 ohm)        lo_dac x2 (one-hot selects from mixer_cal)
+        |                      | VOUT, VMID
+   +----+---------+            |                 RF (50 ohm)   IREF 100 uA, RF_EN
+   | lo_bias x2   |<-----------+                      |              |
+   | C to the LO, |                             +-----+--------------+----+
+   | R to gate DC |--- GP1 GM1 GP2 GM2 -------->| mixer_core: gm pair,    |--- OUTP/OUTM ---> next stage
+   +--------------+                             | quad, loads R // C      |        |
+                                                +-------------------------+   input_swap (swap, RC)
+                                                                                     |
+   mixer_cal (SystemVerilog, 20 MHz): cal_en, cmp -> LO_DC1, LO_DC2,           comparator --> CMP_OUT
+   rf_en, swap, cmp_en, done
 ```
 
 ## Results
