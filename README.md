@@ -119,7 +119,7 @@ ignored, and the codes and done hold until the next rising edge or reset.
 | flow | command | mixer_cal through the stock OpenROAD flow, slow and fast corners, 5% derate | setup_slack_ns, hold_slack_ns, violations | 120 s |
 
 A whole `signoff run` holds 3 conversion runs, 16 calibration runs, one twotone run, the logic
-and flow benches and the reruns of three planted faults. That run took 21 minutes on 8 cores (102 CPU-minutes, with a cal-long run beside it), so two cores need about 55 minutes.
+and flow benches and the reruns of three planted faults. A clean-clone `.ci/run` of this tree took 19 minutes on 8 cores (88 CPU-minutes), so two cores need about 45 to 50 minutes.
 
 `make cal-model` reruns the model on every saved calibration run folder with comparator offsets
 from -10 to +10 mV and writes build/cal_model/records.csv. `make datasheet` writes
