@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan of the mixer was reviewed before design work by reviewers who had only the
-requirements and the plan. Each finding below is a case that they worked through and
-showed failing. The plan was fixed as the table says, and the last column names the test
+The plan of the mixer was reviewed before design work against the requirements alone.
+Each finding below is a concrete case worked through the plan that showed it failing. The plan was fixed as the table says, and the last column names the test
 or run that covers the fix. Findings 13 to 16 came from a second reading of the plan and
 the specification, and finding 17 is the review of the one architecture change made since.
 
