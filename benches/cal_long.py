@@ -2,13 +2,12 @@
 
 import argparse
 import os
-import re
 import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from benches import mixer_deck  # noqa: E402
 from benches.mixer_deck import (EDGE, ROOT, SimulationError, bench_common, echoed,  # noqa: E402
                                 mixer_instance, pwl_source, select_nets)
 
@@ -111,28 +110,11 @@ echo "bench done"
 
 
 def run(text, folder):
-    """Run the deck in the folder. The deck's own stops interrupt the transient, and any other interruption fails."""
-    path = os.path.join(folder, "cal_long.sp")
-    log_path = os.path.join(folder, "cal_long.log")
-    with open(path, "w") as handle:
-        handle.write(text)
-    with open(log_path, "w") as log_file:
-        code = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=log_file,
-                              stderr=subprocess.STDOUT).returncode
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log_path) as handle:
-        lines = handle.read().splitlines()
-    errors = [line for line in lines if re.match(r"\s*(Error|ERROR)", line) or "aborted" in line.lower()
-              or "measure failed" in line.lower()]
-    for index, line in enumerate(lines):
-        if "interrupted" in line.lower() and not any("condition met: stop" in earlier
-                                                   for earlier in lines[max(0, index - 4):index]):
-            errors.append(line)
-    if code != 0 or errors:
-        raise SimulationError(f"ngspice failed ({code}): {'; '.join(errors[:3])}")
-    if "bench done" not in lines:
-        raise SimulationError("ngspice stopped before the end of its control block")
-    return "\n".join(lines), cpu.ru_utime + cpu.ru_stime
+    """Run the deck in the folder and return its log and the CPU seconds that ngspice used."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = mixer_deck.run(text, "cal_long", folder, own_stops=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def read_vcd(path):

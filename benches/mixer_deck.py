@@ -87,22 +87,40 @@ def code_sources(schedule1, schedule2):
     return "\n".join(lines)
 
 
-def run(deck_text, name, folder):
-    """Run one deck with ngspice in the run folder; fail on any error or a missing end."""
+def run(deck_text, name, folder, own_stops=False):
+    """Run one deck with ngspice in the run folder; fail on any error or a missing end.
+
+    With own_stops, an interruption right after the deck's own stop condition is expected;
+    any other interruption still fails.
+    """
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    log = result.stdout
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|ERROR)", line)
-              or "simulation interrupted" in line.lower() or "aborted" in line.lower()]
+    lines = log.splitlines()
+    errors = log_errors(lines, own_stops)
     if result.returncode != 0 or errors:
         raise SimulationError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3])}")
-    if "bench done" not in log:
+    if "bench done" not in lines:
         raise SimulationError(f"{name}: ngspice stopped before the end of its control block")
     return log
+
+
+def log_errors(lines, own_stops=False):
+    """Lines of an ngspice log that void the run."""
+    errors = [line for line in lines if re.match(r"\s*(Error|ERROR)", line)
+              or "aborted" in line.lower() or "measure failed" in line.lower()]
+    for index, line in enumerate(lines):
+        if "interrupted" not in line.lower():
+            continue
+        expected = own_stops and any("condition met: stop" in earlier for earlier in lines[max(0, index - 4):index])
+        if not expected:
+            errors.append(line)
+    return errors
 
 
 def echoed(log, key):
