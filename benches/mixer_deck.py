@@ -96,22 +96,24 @@ def run(deck_text, name, folder, own_stops=False):
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=subprocess.PIPE,
-                            stderr=subprocess.STDOUT, text=True)
-    log = result.stdout
+    # Keep the streams apart: ngspice's notes on stderr would otherwise land inside echoed lines.
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    lines = log.splitlines()
-    errors = log_errors(lines, own_stops)
+    errors = log_errors(result.stdout.splitlines(), own_stops) + log_errors(result.stderr.splitlines(), own_stops)
     if result.returncode != 0 or errors:
         raise SimulationError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3])}")
-    if "bench done" not in lines:
+    if "bench done" not in result.stdout.splitlines():
         raise SimulationError(f"{name}: ngspice stopped before the end of its control block")
     return log
 
 
 def log_errors(lines, own_stops=False):
-    """Lines of an ngspice log that void the run."""
+    """Lines of one ngspice output stream that void the run.
+
+    ngspice writes its stop conditions and interruptions to stderr, in that order.
+    """
     errors = [line for line in lines if re.match(r"\s*(Error|ERROR)", line)
               or "aborted" in line.lower() or "measure failed" in line.lower()]
     for index, line in enumerate(lines):

@@ -67,3 +67,15 @@ def test_vcd_without_events_fails(tmp_path):
     path.write_text("$var wire 1 ! clk_d $end\n$enddefinitions $end\n")
     with pytest.raises(SimulationError):
         cal_long.read_vcd(path)
+
+
+def test_notes_on_stderr_keep_echoed_lines_whole(tmp_path, monkeypatch):
+    import subprocess
+    from benches import mixer_deck
+
+    def fake(*args, **kwargs):
+        return subprocess.CompletedProcess(args, 0, stdout="dac 24 0.81 0.82\nbench done\n",
+                                           stderr="Note: Starting dynamic gmin stepping\n")
+    monkeypatch.setattr(mixer_deck.subprocess, "run", fake)
+    log = mixer_deck.run("* deck\n", "fake", str(tmp_path))
+    assert echoed(log, "dac") == [[24.0, 0.81, 0.82]]
