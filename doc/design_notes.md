@@ -135,3 +135,11 @@ narrower port first, and scripts/build_cosim.sh fails if that order changes.
 for the offset window, and ngspice reports each stop as an interrupted simulation. The cal-long
 runner accepts an interruption only right after the deck's own stop condition.
 
+
+## Bench runner
+
+**Echoed line broken by a stderr note.** With ngspice's stdout and stderr merged into one
+stream, a "Starting dynamic gmin stepping" note at slow_cold landed inside an echoed DAC line
+("dac 24 0Note: ..."). The calibration bench then failed on 4 of 15 runs. Fix: the runner keeps
+the two streams apart, reads echoed figures from stdout only, and looks for the deck's own stop
+conditions and interruptions on stderr, where ngspice writes both.
