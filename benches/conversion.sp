@@ -10,14 +10,15 @@ Xmix rf lop lom iref outp outm
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
 
-* LO, 50 ohm differential; 0.278 V from the source gives 0.25 V at the switch gates
-.param alo=0.278
+* LO, 50 ohm differential
+.include $ROOT/benches/lo_drive.inc
 Vlop lops 0 sin(0 {alo} 2.35g)
 Rlop lops lop 50
 Vlom loms 0 sin(0 {-alo} 2.35g)
 Rlom loms lom 50
 
-* RF: 15 tones at IF 10 to 150 MHz, -40 dBm each, Newman phases
+* RF: 15 tones at IF 10 to 150 MHz, Newman phases, each 3.16 mV at the source behind 50 ohm
+* (-40 dBm if it were delivered into 50 ohm)
 .param atone=3.16m
 Vrf1 rft1 0 sin(0 {atone} 2.36g 0 0 0.0)
 Vrf2 rft2 rft1 sin(0 {atone} 2.37g 0 0 12.0)

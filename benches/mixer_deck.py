@@ -8,13 +8,42 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LO = 2.35e9
 F1 = 2.36e9
 F2 = 2.38e9
-TONE_AMPLITUDE = 17.78e-3      # -25 dBm into 50 ohm
-LO_AMPLITUDE = 0.278           # at the source; 0.25 V reaches the switch gates
+# 17.78 mV at the source behind 50 ohm (-25 dBm if it were delivered into 50 ohm),
+# about -26 dBm at the RF pin
+TONE_AMPLITUDE = 17.78e-3
+LO_DRIVE = os.path.join(ROOT, "benches", "lo_drive.inc")
 EDGE = 0.2e-9
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def lo_amplitude(path=LO_DRIVE):
+    """Peak LO voltage at each source, from the '.param alo=...' line that conversion.sp also includes."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SimulationError(f"cannot read the LO drive: {error}")
+    values = []
+    for line in lines:
+        text = line.strip()
+        if not text or text.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.param\s+alo\s*=\s*(\S+)", text, re.IGNORECASE)
+        if not match:
+            raise SimulationError(f"{path}: unreadable line: {line}")
+        try:
+            values.append(float(match.group(1)))
+        except ValueError:
+            raise SimulationError(f"{path}: unreadable line: {line}")
+    if len(values) != 1 or not 0 < values[0] < float("inf"):
+        raise SimulationError(f"{path}: needs exactly one positive '.param alo=', found {values}")
+    return values[0]
+
+
+LO_AMPLITUDE = lo_amplitude()
 
 
 def select_levels(code):
