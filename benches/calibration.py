@@ -13,27 +13,16 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from analysis import metrics  # noqa: E402
+from analysis.tones import F1, F2, IF1, TONE_AMPLITUDE  # noqa: E402
 from analysis.waveform import MeasurementError, mean, phasor, read_wrdata  # noqa: E402
-from benches.mixer_deck import (F1, F2, LO, TONE_AMPLITUDE, SimulationError, bench_common,  # noqa: E402
-                                code_sources, echoed, header, mixer_instance, pwl_source, run)
-from model.mixer_model import HIGH, LOW, MID, Mixer, Parameters  # noqa: E402
+from benches.mixer_deck import (SimulationError, bench_common, code_sources, header,  # noqa: E402
+                                mixer_instance, pwl_source, run)
+from model.mixer_model import HIGH, LOW, MID, Mixer  # noqa: E402
+from model.parameter_runs import NS, PARAMETER_END, STATES, TONE_START, read_parameters, window  # noqa: E402
 
 IMD2 = F2 - F1
-IF1 = F1 - LO
 STEP = "5p"
 MAX_STEP = "6.64p"       # 1/64 of the LO period
-
-# parameter transient: (start, code1, code2, rf_en, window) in ns
-STATES = {
-    "phase1_low": (0, LOW, MID, 1, (40, 80)),
-    "phase1_pair2": (80, LOW, HIGH, 1, (120, 160)),
-    "phase1_high": (160, HIGH, MID, 1, (200, 240)),
-    "tones": (240, MID, MID, 1, (280, 380)),
-    "phase2_low": (380, MID, LOW, 0, (420, 440)),
-    "phase2_high": (440, MID, HIGH, 0, (480, 500)),
-}
-PARAMETER_END = 500
-TONE_START = 240
 
 # final transient, ns
 OFFSET_WINDOW = (100, 200)
@@ -42,8 +31,6 @@ FLIP = 350
 WINDOW_0 = (250, 350)
 WINDOW_180 = (400, 500)
 FINAL_END = 500
-
-NS = 1e-9
 
 
 def static_deck():
@@ -214,10 +201,6 @@ echo "bench done"
 """
 
 
-def window(span):
-    return span[0] * NS, span[1] * NS
-
-
 def extract_parameters(folder, vdd):
     """Run the static and parameter decks in the run folder, then read them."""
     run(static_deck(), "static", folder)
@@ -225,50 +208,8 @@ def extract_parameters(folder, vdd):
     return read_parameters(folder, vdd)
 
 
-def read_parameters(folder, vdd):
-    """Model parameters from the logs and waveforms that the two decks left in a run folder."""
-    with open(os.path.join(folder, "static.log")) as handle:
-        log = handle.read()
-    dac = {int(row[0]): row[1:] for row in echoed(log, "dac")}
-    if sorted(dac) != list(range(64)):
-        raise SimulationError("DAC sweep is incomplete")
-    gm_low, gate_low, _ = echoed(log, "mirror_low")[0]
-    gm_high, gate_high, _ = echoed(log, "mirror_high")[0]
-    _, _, i_m_phase1 = echoed(log, "mirror_mid")[0]
-    i_m_phase2 = echoed(log, "phase2")[0][0]
-    load_p = echoed(log, "loadp")[0]
-    load_m = echoed(log, "loadm")[0]
-    gate_ratio = tuple(echoed(log, "gate")[0])
-
-    time, outp, outm, rf = read_wrdata(os.path.join(folder, "parameters.txt"), ["v(outp)", "v(outm)", "v(rf)"])
-    levels = {name: (mean(time, outp, *window(state[4])), mean(time, outm, *window(state[4])))
-              for name, state in STATES.items()}
-    span = window(STATES["tones"][4])
-    gain = abs(phasor(time, outp - outm, IF1, *span)) / abs(phasor(time, rf, F1, *span))
-
-    parameters = Parameters(
-        vdd=vdd,
-        dac1=[dac[code][0] for code in range(64)],
-        dac2=[dac[code][1] for code in range(64)],
-        r_p=load_p[0], r_m=load_m[0],
-        z_p=complex(load_p[2], load_p[3]), z_m=complex(load_m[2], load_m[3]),
-        phase2={LOW: levels["phase2_low"], HIGH: levels["phase2_high"]},
-        phase1={(LOW, MID): levels["phase1_low"], (HIGH, MID): levels["phase1_high"],
-                (LOW, HIGH): levels["phase1_pair2"]},
-        k2=0.5 * (gm_high - gm_low) / (gate_high - gate_low),
-        gain=gain,
-        gate_ratio=gate_ratio,
-    )
-    extras = {
-        "i_m_shift_pct": 100.0 * (i_m_phase1 / i_m_phase2 - 1.0),
-        "i_m_shift_abs_pct": 100.0 * abs(i_m_phase1 / i_m_phase2 - 1.0),
-        "load_imbalance_pct": 100.0 * (load_p[0] - load_m[0]) / (0.5 * (load_p[0] + load_m[0])),
-        "vmid1_mv": 1e3 * dac[MID][2], "vmid2_mv": 1e3 * dac[MID][3],
-    }
-    return parameters, extras
-
-
 def transistor_figures(folder, code1, code2):
+    """Offset and IIP2 of the whole mixer at fixed codes; "imd2" is the f2 - f1 phasor (V)."""
     run(final_deck(code1, code2), "final", folder)
     time, outp, outm, rf = read_wrdata(os.path.join(folder, "final.txt"), ["v(outp)", "v(outm)", "v(rf)"])
     output = outp - outm
@@ -283,6 +224,7 @@ def transistor_figures(folder, code1, code2):
         "iip2_tr_dbm": metrics.iip2_dbm(metrics.dbm(tone_in), fundamental, imd2),
         "product_2f1_dbc": metrics.db(abs(other) / fundamental),
         "tone_in_dbm": metrics.dbm(tone_in),
+        "imd2": imd2,
     }
 
 
@@ -316,7 +258,9 @@ def main():
         figures["duty_step1_pct"] = 100 * (mixer.eta_m1(HIGH) - mixer.eta_m1(LOW)) / (HIGH - LOW)
         figures["duty_step2_pct"] = 100 * (mixer.eta_p2(HIGH) - mixer.eta_p2(LOW)) / (HIGH - LOW)
         figures["gain_model_db"] = metrics.db(parameters.gain)
-        figures.update(transistor_figures(folder, code1, code2))
+        measured = transistor_figures(folder, code1, code2)
+        measured.pop("imd2")
+        figures.update(measured)
         if arguments.codes:
             figures["iip2_delta_db"] = abs(figures["iip2_model_dbm"] - figures["iip2_tr_dbm"])
     except (SimulationError, MeasurementError, KeyError, ZeroDivisionError) as error:

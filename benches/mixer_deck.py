@@ -4,19 +4,12 @@ import os
 import re
 import subprocess
 
+from analysis.logs import SimulationError, echoed  # noqa: F401
+from analysis.tones import F1, F2, LO, TONE_AMPLITUDE  # noqa: F401
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-LO = 2.35e9
-F1 = 2.36e9
-F2 = 2.38e9
-# 17.78 mV at the source behind 50 ohm (-25 dBm if it were delivered into 50 ohm),
-# about -26 dBm at the RF pin
-TONE_AMPLITUDE = 17.78e-3
 LO_DRIVE = os.path.join(ROOT, "benches", "lo_drive.inc")
 EDGE = 0.2e-9
-
-
-class SimulationError(RuntimeError):
-    pass
 
 
 def lo_amplitude(path=LO_DRIVE):
@@ -152,18 +145,3 @@ def log_errors(lines, own_stops=False):
         if not expected:
             errors.append(line)
     return errors
-
-
-def echoed(log, key):
-    """Values of the lines 'key v1 v2 ...' that a deck echoed."""
-    rows = []
-    for line in log.splitlines():
-        fields = line.split()
-        if fields and fields[0] == key:
-            try:
-                rows.append([float(field) for field in fields[1:]])
-            except ValueError:
-                raise SimulationError(f"unreadable line: {line}")
-    if not rows:
-        raise SimulationError(f"no '{key}' lines in the log")
-    return rows

@@ -13,10 +13,11 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from analysis.logs import SimulationError  # noqa: E402
+from analysis.tones import TONE_AMPLITUDE  # noqa: E402
 from analysis.waveform import MeasurementError  # noqa: E402
-from benches.calibration import read_parameters  # noqa: E402
-from benches.mixer_deck import TONE_AMPLITUDE, SimulationError  # noqa: E402
 from model.mixer_model import Mixer  # noqa: E402
+from model.parameter_runs import read_parameters  # noqa: E402
 
 OFFSETS_MV = [-10, -6, -3, -1, 0, 1, 3, 6, 10]
 

@@ -1,7 +1,8 @@
 import pytest
 
+from analysis.logs import echoed
 from benches import cal_long
-from benches.mixer_deck import SimulationError, echoed, log_errors, select_levels, select_nets
+from benches.mixer_deck import SimulationError, log_errors, select_levels, select_nets
 
 
 # ngspice log checks
@@ -21,15 +22,6 @@ def test_interruption_fails_unless_the_deck_stopped_itself():
     assert log_errors(stopped, own_stops=True) == []
     unexpected = ["Simulation interrupted at 1e-06"]
     assert log_errors(unexpected, own_stops=True) == unexpected
-
-
-def test_echoed_values_and_missing_key():
-    log = "dac 3 0.77 0.78\nother 1\ndac 4 0.79 0.80\n"
-    assert echoed(log, "dac") == [[3.0, 0.77, 0.78], [4.0, 0.79, 0.80]]
-    with pytest.raises(SimulationError):
-        echoed(log, "mirror")
-    with pytest.raises(SimulationError):
-        echoed("dac 3 nan? 1\n", "dac")
 
 
 # one-hot selects, written by the benches and read back by cal-long
