@@ -15,6 +15,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from analysis import metrics  # noqa: E402
 from analysis.tones import F1, F2, IF1, TONE_AMPLITUDE  # noqa: E402
 from analysis.waveform import MeasurementError, mean, phasor, read_wrdata  # noqa: E402
+from benches.comparator_threshold import NAMES, extract_thresholds  # noqa: E402
 from benches.mixer_deck import (SimulationError, bench_common, code_sources, header,  # noqa: E402
                                 mixer_instance, pwl_source, run)
 from model.mixer_model import HIGH, LOW, MID, Mixer  # noqa: E402
@@ -22,7 +23,7 @@ from model.parameter_runs import NS, PARAMETER_END, STATES, TONE_START, read_par
 
 IMD2 = F2 - F1
 STEP = "5p"
-MAX_STEP = "6.64p"       # 1/64 of the LO period
+MAX_STEP = "13.28p"      # 1/32 of the LO period
 
 # final transient, ns
 OFFSET_WINDOW = (100, 200)
@@ -54,6 +55,17 @@ Vrf rfs 0 dc 0 ac {{acr}}
 Rrf rfs rf 50
 Iacp 0 outp dc 0 ac {{acp}}
 Iacm 0 outm dc 0 ac {{acm}}
+
+* copies of M_P and M_M at the core's gate and drain voltages
+* The extracted core has no single M_P or M_M to probe, so gm and I_M are read from these copies.
+* Keep their size equal to the core's.
+Egrf grf_copy 0 xmix.xcore.grf 0 1
+Edp dp_copy 0 xmix.xcore.dp 0 1
+XMrfp_copy dp_copy grf_copy 0 0 sg13_lv_nmos w=300u l=0.2u ng=25 m=1
+Egmm gmm_copy 0 xmix.xcore.gmm 0 1
+Edm dm_copy 0 xmix.xcore.dm 0 1
+XMrfm_copy dm_copy gmm_copy 0 0 sg13_lv_nmos w=300u l=0.2u ng=25 m=1
+.options klu
 .control
 set num_threads=1
 
@@ -72,29 +84,29 @@ alterparam code = 32
 alterparam iref = 98u
 reset
 op
-let gm = @n.xmix.xcore.xmrfp.nsg13_lv_nmos[gm]
+let gm = @n.xmrfp_copy.nsg13_lv_nmos[gm]
 let gate = v(xmix.xcore.grf)
-let im = @n.xmix.xcore.xmrfm.nsg13_lv_nmos[ids]
+let im = @n.xmrfm_copy.nsg13_lv_nmos[ids]
 echo "mirror_low $&gm $&gate $&im"
 alterparam iref = 100u
 reset
 op
-let gm = @n.xmix.xcore.xmrfp.nsg13_lv_nmos[gm]
+let gm = @n.xmrfp_copy.nsg13_lv_nmos[gm]
 let gate = v(xmix.xcore.grf)
-let im = @n.xmix.xcore.xmrfm.nsg13_lv_nmos[ids]
+let im = @n.xmrfm_copy.nsg13_lv_nmos[ids]
 echo "mirror_mid $&gm $&gate $&im"
 alterparam iref = 102u
 reset
 op
-let gm = @n.xmix.xcore.xmrfp.nsg13_lv_nmos[gm]
+let gm = @n.xmrfp_copy.nsg13_lv_nmos[gm]
 let gate = v(xmix.xcore.grf)
-let im = @n.xmix.xcore.xmrfm.nsg13_lv_nmos[ids]
+let im = @n.xmrfm_copy.nsg13_lv_nmos[ids]
 echo "mirror_high $&gm $&gate $&im"
 alterparam iref = 100u
 alterparam enable = 0
 reset
 op
-let im = @n.xmix.xcore.xmrfm.nsg13_lv_nmos[ids]
+let im = @n.xmrfm_copy.nsg13_lv_nmos[ids]
 echo "phase2 $&im"
 alterparam enable = 1
 
@@ -224,6 +236,7 @@ def transistor_figures(folder, code1, code2):
         "iip2_tr_dbm": metrics.iip2_dbm(metrics.dbm(tone_in), fundamental, imd2),
         "product_2f1_dbc": metrics.db(abs(other) / fundamental),
         "tone_in_dbm": metrics.dbm(tone_in),
+        "gain_db": metrics.db(fundamental / tone_in),
         "imd2": imd2,
     }
 
@@ -244,6 +257,11 @@ def main():
             code1, code2 = (int(part) for part in arguments.codes.split(","))
             figures["iip2_model_dbm"] = mixer.iip2_dbm(code1, TONE_AMPLITUDE)
         else:
+            # The search sees the comparator's own thresholds at this corner and seed, taken
+            # with the LO held; the threshold bench measures the shift that the LO adds.
+            parameters.thresholds = extract_thresholds(folder)
+            figures.update({f"threshold_{NAMES[state]}_mv": 1e3 * value
+                            for state, value in parameters.thresholds.items()})
             result = mixer.calibrate()
             code1, code2 = result["code1"], result["code2"]
             figures.update({f"code_{name}": value for name, value in result.items() if name.startswith(("direct", "swapped"))})

@@ -6,9 +6,9 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from analysis import metrics  # noqa: E402
+from analysis.tones import LO  # noqa: E402
 from analysis.waveform import MeasurementError, mean, phasor, read_wrdata  # noqa: E402
 
-LO = 2.35e9
 IF_GRID = [10e6 * k for k in range(1, 16)]
 WINDOW = (100e-9, 200e-9)
 

@@ -1,5 +1,7 @@
-* noise: DSB noise figure at a 1 MHz output, an estimate from .noise with the quad held in one state and balanced, not a periodic noise analysis
+* noise: DSB noise figure at a 1 MHz output, schematic core only (--schematic), an estimate from .noise with the quad held in one state and balanced, not a periodic noise analysis
 .include $ROOT/spice/mixer.spice
+
+* The devices are probed and grouped by their schematic names, so the extracted core cannot serve here.
 
 * codes 32 and 32, RF_EN high
 Xmix rf lop lom iref outp outm

@@ -5,6 +5,7 @@ The plan of the mixer was reviewed before design work against the requirements a
 Each finding below is a concrete case worked through the plan that showed it failing. The plan was fixed as the table says, and the last column names the test
 or run that covers the fix. Findings 13 to 16 came from a second reading of the plan and
 the specification, and finding 17 is the review of the one architecture change made since.
+Findings 18 to 25 came from the review of the landed design, after the first complete CI run.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +31,9 @@ the specification, and finding 17 is the review of the one architecture change m
      - serious
      - A series switch (MSER) opens the bias path while RF_EN is low.
      - ``calibration`` prints ``i_m_shift_pct`` from operating points with RF_EN high and low.
-       It reads 1.5 to 2.0% over corners and seeds, above the 1% aim, for a cause other than
-       the pull-down (see the design notes), and stands on the pending list.
+       It reads 1.4 to 2.1% over corners and seeds, above the 1% aim, for a cause other than
+       the pull-down. Three attempts are recorded in the design notes, and the row stands on the
+       pending list.
    * - 3
      - With RF_EN low the outputs rise to about 1 V, beyond the first comparator's input range.
      - serious
@@ -65,7 +67,8 @@ the specification, and finding 17 is the review of the one architecture change m
    * - 8
      - IMD2 at -30 dBm tones sat under the transient's numerical noise.
      - serious
-     - Tones at -25 dBm.
+     - Tones of 17.78 mV each at the source behind 50 ohm, which reach the RF pin at about
+       -26 dBm (see 23).
      - Recorded once on the final transient of the calibration bench, which the two-tone bench
        shares (slow_cold, seed 4): a 6 dB step of both tones moved IMD2 by 11.3 dB, and
        reltol 1e-5 moved IIP2 by 0.18 dB.
@@ -85,7 +88,8 @@ the specification, and finding 17 is the review of the one architecture change m
      - rppd's extremes fall between the locked corners.
      - minor
      - The crossings are run outside CI before the corners close.
-     - Not run yet (pending).
+     - ``make crossings``, recorded in the design notes; the one miss (M_P's drain margin at
+       ss, 85 C, 1.14 V with R and C high) stands on the pending list.
    * - 12
      - A parameter deck with another netlist ahead of the mixer draws other mismatch.
      - minor
@@ -99,14 +103,15 @@ the specification, and finding 17 is the review of the one architecture change m
      - OUT = 1 when INP is above INM; a bit is kept while cmp XOR swap is 0.
      - The ``logic`` bench's plant uses that polarity, and ``make cal-long`` runs the whole
        calibration on transistors with mixer_cal in d_cosim, where a reversed polarity would run
-       both searches to code 0. A threshold run that fails on the opposite polarity inside the
-       whole mixer is not built yet (pending).
+       both searches to code 0. The ``threshold`` bench takes the decision threshold inside the
+       whole mixer with the LO running and fails on the opposite polarity.
    * - 14
      - No bench used the extracted core, and no configuration checked its layout.
      - serious
-     - A configuration of kind analog for mixer_core, and the conversion and two-tone benches
-       on the extracted core.
-     - Not built yet (pending: drawn core).
+     - ``layout/mixer_core.py`` draws the core from the kit's PCells, and the conversion,
+       calibration and two-tone benches simulate its extraction (capacitance only).
+     - ``signoff/core.toml`` (DRC, LVS, extraction, the core's own gain row and a planted layout
+       fault that LVS must catch); ``signoff/mixer.toml`` gives mixer_core its layout.
    * - 15
      - An agreement figure defined as a signed difference passes a large error of one sign.
      - serious
@@ -125,3 +130,64 @@ the specification, and finding 17 is the review of the one architecture change m
        is 1.35 codes and every step is positive, so the DAC stays monotonic.
      - ``calibration`` reads both DACs at all 64 codes in every run, and the model interpolates
        on those voltages.
+   * - 18
+     - The calibration lifted IIP2 on the transistors at typ only from +29.6 to +33.7 dBm, and
+       +31.7 dBm at slow_cold, because pair 2's share of the offset changes between RF_EN low and
+       high and pulls LO_DC1 off the gm stage's IMD2 null.
+     - serious
+     - Switches of 24 um instead of 40 um, which switch harder at the same LO, found by the
+       third of three recorded attempts (design notes). With the 8 pF RF coupling of finding 21
+       the worst calibrated IIP2 on the schematic over the corners and five seeds is +36.2 dBm
+       (slow_cold, seed 1), against +31.7 dBm before.
+     - ``function_typ`` and ``function_corners`` rows; ``make imd2-sweep`` records the IMD2 phasor
+       against LO_DC1.
+   * - 19
+     - The model's search ran with a zero comparator threshold, so the direct and swapped codes
+       always agreed and the transistor check ran at codes that the logic might not return.
+     - serious
+     - The calibration bench takes the comparator's decision threshold in each phase, direct and
+       swapped, inside the whole mixer at the same corner and seed (LO held), and the search uses it.
+     - ``calibration`` prints the four thresholds and the direct and swapped codes; the
+       ``threshold`` bench takes them again with the LO running and fails on a reversed polarity
+       (project row ``threshold_lo_shift``, at most 0.5 mV, and unit tests).
+   * - 20
+     - The model's calibrated IIP2 holds only the gm stage's IMD2 through the duty cycle, so it is
+       limited by the DAC step alone and its rows cannot fail for the reason that limits the
+       transistors.
+     - serious
+     - The model gets the term that sets the transistors' floor (next issue).
+     - Not built yet (pending).
+   * - 21
+     - Gain was 10.1 dB at fast_hot at codes 32 and 32 while the calibrated codes reach 48 there, so
+       the gain row did not cover the state in which the mixer is used.
+     - serious
+     - The calibration bench measures the gain of its final transient at the calibrated codes.
+       The drawn core lost 1.1 dB to wiring and split fingers, so the RF coupling grew from 4
+       to 8 pF and the gm row is drawn in single 12 um fingers.
+     - Project row ``gain_cal`` (at least 9 dB) at every corner and seed; ``gain`` on the
+       extracted core.
+   * - 22
+     - The noise figure, a stretch row, had no bench.
+     - minor
+     - A .noise estimate with the quad held and balanced, which says that it is an estimate.
+     - ``noise`` bench (stretch row ``nf_dsb``) and its unit tests.
+   * - 23
+     - The tone was labelled -25 dBm while it is 17.78 mV at the source behind 50 ohm and reads
+       -26.0 dBm at the unmatched RF pin.
+     - minor
+     - Benches and documents give the source voltage and the pin power. The specification's IIP2
+       stays referred to the power at the RF port in 50 ohm.
+     - ``calibration`` prints ``tone_in_dbm`` at the pin.
+   * - 24
+     - comparator.sch and input_swap.sch came from a schematic generator, and the model imported
+       the benches to read its parameter runs.
+     - minor
+     - Both are ordinary xschem files, and the generator is gone. The model reads its own
+       parameter runs, and the benches call it.
+     - ``make netlist``; ``tests/test_parameter_runs.py``.
+   * - 25
+     - The LO amplitude was set in the plain deck and again in the Python benches, and the
+       README's cells table was broken by a stray line.
+     - minor
+     - One include, read by the conversion deck and parsed by the Python benches; the table mended.
+     - ``tests/test_lo_drive.py``.

@@ -39,42 +39,42 @@ C {lab_pin.sym} 940 -270 0 0 {name=l10 lab=OUTM}
 T {trims OUTM for the shared parasitics, equal time constants} 900 -240 0 0 0.2 0.2 {}
 
 T {switching quad} 250 -110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MP1 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MP1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l11 lab=OUTP}
 C {lab_pin.sym} 280 0 0 0 {name=l12 lab=GP1}
 C {lab_pin.sym} 320 30 0 0 {name=l13 lab=DP}
 C {lab_pin.sym} 320 0 0 0 {name=l14 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MM1 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MM1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l15 lab=OUTM}
 C {lab_pin.sym} 480 0 0 0 {name=l16 lab=GM1}
 C {lab_pin.sym} 520 30 0 0 {name=l17 lab=DP}
 C {lab_pin.sym} 520 0 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MP2 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MP2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l19 lab=OUTM}
 C {lab_pin.sym} 680 0 0 0 {name=l20 lab=GP2}
 C {lab_pin.sym} 720 30 0 0 {name=l21 lab=DM}
 C {lab_pin.sym} 720 0 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MM2 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MM2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l23 lab=OUTP}
 C {lab_pin.sym} 880 0 0 0 {name=l24 lab=GM2}
 C {lab_pin.sym} 920 30 0 0 {name=l25 lab=DM}
 C {lab_pin.sym} 920 0 0 0 {name=l26 lab=VSS}
-T {40 um: kept in saturation at the LO peaks, which sets the IMD2 floor at slow_cold; DP stays 68 mV above M_P's Vdsat there} 250 60 0 0 0.2 0.2 {}
+T {24 um: switches harder at the same LO, so pair 2 shares the output less with pair 1 and the calibrated IMD2 floor rises; DP stays 53 mV above M_P's Vdsat at slow_cold} 250 60 0 0 0.2 0.2 {}
 
 T {gm pair and mirror} 250 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MREF l=0.2u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MREF l=0.2u w=24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l27 lab=IREF}
 C {lab_pin.sym} -20 300 0 0 {name=l28 lab=IREF}
 C {lab_pin.sym} 20 330 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l30 lab=VSS}
-T {2 units of the 2:25 mirror} -60 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MRFP l=0.2u w=300u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2 units of the 2:25 mirror, same 12 um finger as M_P} -60 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MRFP l=0.2u w=300u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l31 lab=DP}
 C {lab_pin.sym} 380 300 0 0 {name=l32 lab=GRF}
 C {lab_pin.sym} 420 330 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 420 300 0 0 {name=l34 lab=VSS}
-T {M_P, 25 units: gm/ID near 18 at 1.2 mA; L 0.2 um for ro and matching} 340 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MRFM l=0.2u w=300u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M_P, 25 single 12 um fingers: gm/ID near 18 at 1.2 mA; L 0.2 um for ro and matching; wide fingers keep the extracted device count low} 340 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MRFM l=0.2u w=300u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l35 lab=DM}
 C {lab_pin.sym} 780 300 0 0 {name=l36 lab=GMM}
 C {lab_pin.sym} 820 330 0 0 {name=l37 lab=VSS}
@@ -82,10 +82,10 @@ C {lab_pin.sym} 820 300 0 0 {name=l38 lab=VSS}
 T {M_M, a copy of M_P carrying bias only} 740 350 0 0 0.2 0.2 {}
 
 T {RF input and M_P bias} 250 450 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 300 550 0 0 {name=CRF model=cap_cmim w=51.6e-6 l=51.6e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 300 550 0 0 {name=CRF model=cap_cmim w=72.9e-6 l=72.9e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 300 520 0 0 {name=l39 lab=RF}
 C {lab_pin.sym} 300 580 0 0 {name=l40 lab=GRF}
-T {4 pF, about 9 times M_P's gate capacitance} 240 610 0 0 0.2 0.2 {}
+T {8 pF: the divider with M_P's gate and its wiring keeps 92% of the RF at the gate} 240 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=MSER l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 520 0 0 {name=l41 lab=IREF}
 C {lab_pin.sym} -20 550 0 0 {name=l42 lab=RF_EN}
@@ -117,37 +117,7 @@ T {M_M bias} 750 450 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 700 550 0 0 {name=RBM w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 520 0 0 {name=l59 lab=IREF}
 C {lab_pin.sym} 700 580 0 0 {name=l60 lab=GMM}
-C {sg13g2_pr/cap_cmim.sym} 850 550 0 0 {name=CMM model=cap_cmim w=51.6e-6 l=51.6e-6 spiceprefix=X m=1}
+C {sg13g2_pr/cap_cmim.sym} 850 550 0 0 {name=CMM model=cap_cmim w=72.9e-6 l=72.9e-6 spiceprefix=X m=1}
 C {lab_pin.sym} 850 520 0 0 {name=l61 lab=GMM}
 C {lab_pin.sym} 850 580 0 0 {name=l62 lab=VSS}
 T {same R and C as M_P's gate, so the pair sees equal bias and the mirror noise is filtered} 640 640 0 0 0.2 0.2 {}
-
-T {estimated wire loads} 1100 -110 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=CWDP model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 0 {name=l63 lab=DP}
-C {lab_pin.sym} 1100 30 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1180 0 0 0 {name=CWDM model=cparasitic C=25f spiceprefix=X}
-C {lab_pin.sym} 1180 -30 0 0 {name=l65 lab=DM}
-C {lab_pin.sym} 1180 30 0 0 {name=l66 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1260 0 0 0 {name=CWOP model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 1260 -30 0 0 {name=l67 lab=OUTP}
-C {lab_pin.sym} 1260 30 0 0 {name=l68 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1340 0 0 0 {name=CWOM model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 1340 -30 0 0 {name=l69 lab=OUTM}
-C {lab_pin.sym} 1340 30 0 0 {name=l70 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 150 0 0 {name=CWGP1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 120 0 0 {name=l71 lab=GP1}
-C {lab_pin.sym} 1100 180 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1180 150 0 0 {name=CWGM1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1180 120 0 0 {name=l73 lab=GM1}
-C {lab_pin.sym} 1180 180 0 0 {name=l74 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1260 150 0 0 {name=CWGP2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1260 120 0 0 {name=l75 lab=GP2}
-C {lab_pin.sym} 1260 180 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1340 150 0 0 {name=CWGM2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1340 120 0 0 {name=l77 lab=GM2}
-C {lab_pin.sym} 1340 180 0 0 {name=l78 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1420 150 0 0 {name=CWRF model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1420 120 0 0 {name=l79 lab=GRF}
-C {lab_pin.sym} 1420 180 0 0 {name=l80 lab=VSS}
-T {from a first floorplan of the drawn core} 1100 220 0 0 0.2 0.2 {}

@@ -25,40 +25,27 @@ Wireless Receivers" (translated title), Journal of the IEEK, 2006, Section III.
 
 ## Results
 
-Figures from one `signoff run signoff/mixer.toml` of this tree on 8 cores, schematic netlists of every leaf
-with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted layout.
-"Model" marks a figure of the calibration model, whose parameters come from transistor runs of
-the whole mixer at the same corner and seed.
+mixer_core is drawn (`layout/mixer_core.py`) and its extraction, capacitance only, is what
+the conversion, calibration and two-tone benches simulate. lo_bias, lo_dac, input_swap and the
+comparator are schematic. "Model" marks a figure of the calibration model, whose parameters
+come from transistor runs of the whole mixer at the same corner and seed. The runs named are:
 
-| Row (limit) | typ | Worst over corners | Source | Status |
-|---|---|---|---|---|
-| Conversion gain (at least 9 dB) | 11.5 dB | 10.1 dB, fast_hot | schematic, transistors | met on the schematic; no extracted core yet |
-| Offset after calibration (at most 5 mV) | 1.8 mV worst of 5 seeds | 3.0 mV, fast_hot seed 1 | transistors at the model's codes | met |
-| IIP2 after calibration (at least +30 dBm) | +43.1 dBm worst of 5 seeds | +43.1 dBm, typ seed 5 | model | met |
-| IIP2 after calibration, stretch (at least +40 dBm) | +43.1 dBm | +43.1 dBm | model | met |
-| IIP2 model against transistors at codes 32 and 32 (at most 3 dB) | 8.2 dB | typ only | model and transistors | missed, pending |
-| Whole circuit, IIP2 after calibration, typ (at least +30 dBm) | +33.7 dBm | typ only | transistors | met |
-| Whole circuit, IIP2 after calibration, every corner and seed (at least +30 dBm) | +32.3 dBm worst of 5 seeds | +31.7 dBm, slow_cold seed 3 | transistors | met |
-| Calibration time (at most 60 us) | 3.94 us | logic bench | Icarus | met |
-| Baseband bandwidth (at least 40 MHz) | 63.4 MHz | 52.6 MHz, slow_cold | transistors | met |
-| Supply power (at most 9 mW) | 3.05 mW | typ only | transistors | met |
-| Load imbalance as drawn (4.9 to 5.1%) | 5.00% | typ only | schematic | met |
-| DSB noise figure, stretch (at most 12 dB) | not built | | | pending |
-| Logic bench failures, reset unknowns (0, 0) | 0, 0 | | Icarus | met |
-| Setup and hold slack, routed logic (at least 0) | 37.8 ns, 0.132 ns | slow and fast corners | OpenROAD flow | met |
-| Router and DRC violations (0) | 0 | | OpenROAD flow | met |
-| V_DS - V_DSAT of M_P and M_M, own row (at least 50 mV) | 97 mV | 68 mV, slow_cold | transistors | met |
-| I_M shift between phases, own row (at most 1%) | 1.8 to 1.9% | 2.0%, fast_hot seed 2 | transistors | missed, pending |
+- CI: `signoff run signoff/mixer.toml`, extracted core, in the clean-clone `.ci/run` of this tree;
+- schematic: `signoff sim signoff/mixer.toml calibration conversion --schematic` at the three
+  corners, five seeds each, which CI does not run.
+
+RESULTS_TABLE
 
 `make cal-long` ran the whole calibration once on transistors at typ with mixer_cal inside
-ngspice (d_cosim, Verilator), nominal devices. Both searches ran
-32, 48, 40, 44, 42, 43 direct and swapped and stored 42; done rose at 4.18 us, 3.9 us after the
-cal_en edge at 0.26 us, and the offset over 100 ns after done was -0.80 mV. The model's search on the
-same corner, in the calibration bench, returned the same codes, 42 and 42. That run took 32
-CPU-minutes and is recorded, not gating.
+ngspice (d_cosim, Verilator), nominal devices, with the earlier 40 um switches on the schematic.
+Both searches ran 32, 48, 40, 44, 42, 43 direct and swapped and stored 42; done rose at 4.18 us,
+3.9 us after the cal_en edge at 0.26 us, and the offset over 100 ns after done was -0.80 mV. The
+model's search on the same corner returned the same codes. That run took 32 CPU-minutes and is
+recorded, not gating; it has not been repeated on the drawn core (next issue).
 
-`make cal-model` on the same run folders, with comparator offsets from -10 to +10 mV, gave a
-worst offset of 1.85 mV and a worst IIP2 of +43.1 dBm on the model.
+`make crossings` ran the shortest bench of each block at the corner crossings of the plan, on
+the schematic; the design notes hold the table. M_P's drain margin misses its row at ss, 85 C,
+1.14 V with R and C high (27 mV), and stands on the pending list.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -66,7 +53,7 @@ Rows that are not met, and parts not built yet, are listed in `signoff/pending`,
 
 The project needs the `signoff` sign-off tool, ngspice 45 with the IHP SG13G2 0.3.0 kit under
 `$PDK_ROOT`, xschem, Icarus Verilog, Verilator, Yosys and the OpenROAD flow scripts in
-`$FLOW_HOME`, and Python 3 with numpy and pytest. Only a `signoff run` whose last line reads
+`$FLOW_HOME`, KLayout, and Python 3 with numpy and pytest. Only a `signoff run` whose last line reads
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ```
@@ -74,16 +61,17 @@ make typ     # netlists the leaf cells and runs the conversion and calibration b
 make test    # measurement tests, then signoff run on every configuration in signoff/ (CI)
 ```
 
-Other targets: `corners` (conversion at the three corners), `mc` (calibration with five
-mismatch seeds at each corner), `flow` (the logic through the OpenROAD flow), `netlist`.
-`core-extract`, `cal-model`, `cal-long` and `datasheet` are listed on the pending list
-until they are built.
+Other targets: `netlist`, `layout` (the drawn core's GDS under build/), `core-extract` (its
+extraction through `signoff extract`), `layout-png`, `corners` (conversion at the three
+corners), `mc` (calibration with five mismatch seeds at each corner), `noise`, `crossings`,
+`imd2-sweep`, `cal-model`, `cal-long`, `flow` (the logic through the OpenROAD flow) and
+`datasheet`. KLayout with the kit's technology runs the layout script.
 
 ## Cells
 
 | Cell | Kind | Contents |
 |---|---|---|
-| mixer_core | xschem | M_P, M_M (300/0.2 um) and their 2:25 mirror; 4 pF RF coupling and 10 kohm bias; RF_EN series switch and pull-down; switch quad (40/0.13 um); loads of 39 and 41 rppd units with one cap_cmim unit each and a trim cap for equal time constants |
+| mixer_core | xschem, drawn (`layout/mixer_core.py`) | M_P, M_M (300/0.2 um, 25 fingers) and their 2:25 mirror; 8 pF RF coupling and 10 kohm bias; RF_EN series switch and pull-down; switch quad (24/0.13 um); loads of 39 and 41 rppd units with one cap_cmim unit each and a trim cap for equal time constants |
 | lo_bias | xschem | 0.7 pF LO coupling and 5 kohm gate bias for one switch pair |
 | lo_dac | xschem | Two-step rppd string: eight coarse segments over a switch replica, a fine string across the chosen segment, one-hot active-low selects (24 PMOS); VMID is the code-32 tap |
 | input_swap | xschem | Four transmission gates and an inverter, then an RC low-pass on each side (7 ns at typ) |
@@ -108,22 +96,28 @@ ignored, and the codes and done hold until the next rising edge or reset.
 
 ## Benches
 
-| Bench | Kind | What it runs | Figures | CPU at typ |
+| Bench | Kind | What it runs | Figures | CPU at typ, extracted core |
 |---|---|---|---|---|
-| conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 200 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | 70 s |
-| calibration | command | operating points, load and gate AC runs, a 500 ns parameter transient, the model's search, a 500 ns transient at the model's codes | iip2_cal_dbm (model), offset_abs_mv, iip2_tr_dbm, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 280 s |
-| twotone | command | the same runs at codes 32 and 32 | iip2_model_dbm, iip2_tr_dbm, iip2_delta_db (magnitude) | 280 s |
+| conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 200 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | CPU_CONVERSION |
+| calibration | command | operating points, load and gate AC runs, a 500 ns parameter transient, the comparator's thresholds with the LO held, the model's search, a 500 ns transient at the model's codes | iip2_cal_dbm (model), threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | CPU_CALIBRATION |
+| twotone | command | the same runs at codes 32 and 32, without the search | iip2_model_dbm, iip2_tr_dbm, iip2_delta_db (magnitude) | CPU_TWOTONE |
+| threshold | command | the comparator's decision threshold inside the whole mixer in both phases, direct and swapped, first with the LO held, then with it running; fails on a reversed polarity | threshold_*_mv, lo_shift_abs_mv | CPU_THRESHOLD |
 | logic | command | Icarus: self-checking bench (26 plants, 5 sequence checks) and reset test | failures, reset_unknowns, cal_time_us | 0.2 s |
 | flow | command | mixer_cal through the stock OpenROAD flow, slow and fast corners, 5% derate | setup_slack_ns, hold_slack_ns, violations | 120 s |
-| noise | deck | .noise of the whole mixer at codes 32 and 32, quad held and balanced, at 1 MHz and both RF sidebands | nf_dsb_db (estimate), gain_est_db, duty_gain, noise_*_nv, load_noise_ratio | 3 s |
+| noise | deck | .noise of the whole mixer at codes 32 and 32, quad held and balanced, at 1 MHz and both RF sidebands; schematic core only (`make noise`) | nf_dsb_db (estimate), gain_est_db, duty_gain, noise_*_nv, load_noise_ratio | 3 s (schematic) |
+| core_gain | deck | mixer_core alone (`signoff/core.toml`), bench LO at the gates, extracted | gain_db | CPU_CORE |
 
-A whole `signoff run` holds 3 conversion runs, 16 calibration runs, one twotone run, the logic
-and flow benches and the reruns of three planted faults. A clean-clone `.ci/run` of this tree took 19 minutes on 8 cores (88 CPU-minutes), so two cores need about 45 to 50 minutes.
+CI_TIMING
 
 `make cal-model` reruns the model on every saved calibration run folder with comparator offsets
 from -10 to +10 mV and writes build/cal_model/records.csv. `make datasheet` writes
-doc/datasheet.md and its plot from the last run. The calibration on transistors through
-d_cosim (`make cal-long`) is on the pending list.
+doc/datasheet.md and its plot from the last run. `make imd2-sweep` (CORNER and SAMPLES pick the
+run) writes the IMD2 phasor and the offset against LO_DC1 at two LO_DC2 codes, and
+`make crossings` runs the corner crossings; neither runs in CI.
+
+The comparator's thresholds enter the model's search at every corner and seed, taken inside the
+whole mixer with the LO held (about 30 CPU-seconds). The threshold bench's own row holds the
+shift that the running LO adds to them under 0.5 mV at typ.
 
 The final transient of the calibration bench was checked once at slow_cold with seed 4: a 6 dB
 step of both tones moved IMD2 by 11.3 dB, and reltol 1e-5 moved IIP2 by 0.18 dB.
@@ -159,31 +153,31 @@ tail current I, load R_L and gate amplitude A:
     N_gate   = (R_L I / (pi A))^2 x (S_gate,pair1 + S_gate,pair2)
 
 Everything assumes hard switching, while the 0.25 V LO switches softly, so the estimate leans
-low. The held gain times 2/pi (`gain_est_db`, 13.2 to 13.3 dB at typ) reads about 1.7 dB above
-the 11.5 dB that the conversion bench measures, which understates every baseband term by that
-much. A scratch transient at typ moved the output by 0.88 V per volt of one gate's DC in each
-pair, against 0.80 from R_L I / (pi A).
+low. The held gain times 2/pi (`gain_est_db`, 13.8 dB at typ) reads about 1.8 dB above the
+12.0 dB that the calibration bench measures on the schematic, which understates every baseband
+term by that much.
 
-`signoff sim signoff/mixer.toml noise` on schematic netlists, with mixer_core's estimated wire
-loads taken out, gave these densities at the differential output at 1 MHz (nV/sqrt(Hz)). With the
-wire loads the figure read 0.1 dB higher at each corner.
+`make noise` (`signoff sim signoff/mixer.toml noise --schematic`) gave these densities at the
+differential output at 1 MHz (nV/sqrt(Hz)). The deck groups the noise by the schematic's device
+names, so it does not run on the extracted core, and the stretch row stands on the pending list.
 
 | Part | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Source, both sidebands | 5.36 | 5.54 | 5.14 |
-| gm stage and bias | 7.73 | 7.83 | 7.58 |
-| Loads | 3.87 | 3.76 | 3.94 |
-| Switches near the crossings | 10.7 | 10.7 | 11.1 |
-| Gate networks through the duty cycle | 17.6 | 16.7 | 18.9 |
-| DSB noise figure, estimate | 12.7 dB | 12.1 dB | 13.4 dB |
+| Source, both sidebands | 5.48 | 5.65 | 5.22 |
+| gm stage and bias | 7.49 | 7.59 | 7.30 |
+| Loads | 3.85 | 3.75 | 3.91 |
+| Switches near the crossings | 13.5 | 13.2 | 14.0 |
+| Gate networks through the duty cycle | 17.3 | 16.3 | 18.5 |
+| DSB noise figure, estimate | 12.9 dB | 12.3 dB | 13.7 dB |
 
-The estimate misses the 12 dB stretch limit at every corner, mostly through the gate networks.
-The held quad alone, with its loads and switches, would read 6.0 dB at typ. The rppd loads do
-make thermal noise in .noise. Their contribution is 1.002 times 4kT/R through the measured output
-impedances at every corner (`load_noise_ratio`, with R from the operating point), and the post
-script fails outside 0.8 to 1.25.
+The estimate misses the 12 dB stretch limit at every corner, mostly through the gate networks,
+and the narrower switches of this design add about 3 nV/sqrt(Hz) near the crossings. The rppd
+loads do make thermal noise in .noise. Their contribution is 1.002 times 4kT/R through the
+measured output impedances at every corner (`load_noise_ratio`, with R from the operating
+point), and the post script fails outside 0.8 to 1.25.
 
 ## Documents
 
 - `doc/design_review.rst`: the review's findings, their fixes and the tests that cover them.
-- `doc/design_notes.md`: design failures met on the way, with cause and fix.
+- `doc/design_notes.md`: design failures met on the way, with cause and fix, and the corner crossings.
+- `doc/img/mixer_core_layout.png`: the drawn core (`make layout-png`).

@@ -31,7 +31,27 @@ The gate DC thus departs from a fixed 0.85 V on purpose.
 little through the switches' finite output resistance, and M_M's DIBL adds current. The
 pull-down starvation that the series switch removes is not the cause. Not fixed yet. The effect
 on the calibration is small because the model takes pair 2's gain in phase 1 from a code step
-(see kappa below), so it stays on the pending list against the 1% aim.
+(see kappa below), so it stays on the pending list against the 1% aim. Three attempts, each a
+calibration bench run on the schematic at typ with nominal devices: current injection into DP
+and DM (see the IMD2 floor below) gave 0.81 to 1.10% but cost IIP2; narrower switches (24 um)
+gave 1.68% (1.44% at slow_cold, 1.82% at fast_hot); M_M at 210/0.3 um, for less DIBL at about
+the same current, gave 1.79%, so M_M's own output conductance is not the main path. The best
+figure that keeps the IIP2 is the 24 um design's.
+
+**Gain of 8.5 dB at fast_hot on the first extracted core.** The drawn core with 24 um switches
+lost 1.1 dB against the schematic (9.65 dB) in the conversion bench. Scratch runs of the same
+deck with groups of the extracted wiring capacitance taken out located the loss: DP and DM
+(164 fF of wiring) 0.49 dB, M_P's and M_M's gates and the RF pin 0.34 dB, the four LO gates
+0.20 dB (the LO at the gates fell from 0.262 to 0.248 V), the outputs 0.09 dB. The narrower
+switches have a lower gm, so DP's capacitance takes a larger share of the RF current. The
+extracted core also simulated each 3 um finger as its own device, about 285 transistors, and a
+calibration run took 27 CPU-minutes against 7 on the schematic. Fixes: M_P, M_M and the mirror are
+drawn as single 12 um fingers, which shortens the gm row and its DP and DM tracks by half and
+leaves 119 transistors, and the RF coupling cap grew from 4 to 8 pF, which lifts the gate
+divider from 0.86 to 0.92. `signoff sim signoff/mixer.toml conversion` on the extracted core then
+gave 9.3 dB at fast_hot, 10.9 dB at typ and 12.1 dB at slow_cold, and the schematic 10.6 dB at
+fast_hot. DP's and DM's wiring still costs 0.5 dB at fast_hot, so the gain row keeps only 0.3 dB
+on the extraction there.
 
 ## lo_dac
 
@@ -113,6 +133,61 @@ seeds, with the V_DS - V_DSAT margin at 68 mV and fast_hot gain at 10.1 dB, and 
 design now. The narrower switches run at a higher overdrive and stay in saturation over more of
 the LO cycle, so pair 2's current split depends less on the output levels that pair 1 sets.
 
+**Calibrated IIP2 floor near +34 dBm.** With 40 um switches the calibration lifted IIP2 on the
+transistors at typ only from +29.6 dBm (codes 32 and 32) to +33.7 dBm (42 and 42), where the
+model expects +48 dBm. We separated the candidates with scratch transients of the calibration
+bench's final deck at typ, nominal devices:
+
+- A DC current of 20 uA into one output or the other, at codes 42 and 42, moved the output
+  offset to -18.3, -0.9 and +16.4 mV and the 20 MHz IMD2 phasor to (11.6 - 9.7j), (-53.5 + 28.8j)
+  and (-118.4 + 67.1j) uV. IMD2 is linear in the output offset, with a slope of
+  (-3.75 + 2.21j) uV per mV, whatever sets the offset.
+- With LO_DC1 at 46 the offset was +5.7 mV and IMD2 (-4.3 + 22.9j) uV (+42.0 dBm). Writing
+  IMD2 = A(code1) + s V_off, the part that LO_DC1 sets alone, A, crosses zero in its in-phase
+  part near code 45.1, where |A| is about 15 uV (+46 dBm). The offset null lies three codes
+  lower, so pair 2's share of the offset in phase 1 is about 4 mV, which LO_DC1 then absorbs.
+- Pair 2's LO_DC2 null in phase 2 is 42.36. With ideal sinks holding pair 1's common mode in
+  phase 2, the null moves by about one code, so the 0.3 V step of the output levels between
+  the phases explains about half of the shift. The rest comes from pair 1's switches, which
+  load pair 2 only while they switch.
+- The 20 MHz content of the gm stage's nets at 42 and 42 is 37.5 uV on M_P's gate, 11.6 uV on
+  M_M's gate and 451 and 406 uV on DP and DM, so the common-source nodes carry the product and
+  the switches pass it through their duty cycle.
+- IF currents of 10 and 30 MHz into the outputs, RF off, gave a 20 MHz product of 5.4 uV at zero
+  offset with a third of the slope above. The output side adds a part, not the floor.
+- A supply of 1.4 V at typ raised the floor by 2.1 dB only (+35.8 dBm at codes 39 and 39).
+
+The floor is thus set by pair 2's share of the offset changing between RF_EN low and high,
+which pulls LO_DC1 away from the gm stage's IMD2 null. Three attempts at the circuit, each with
+the calibration bench on the schematic, nominal devices:
+
+1. Current injection at the gm stage's drains, as the reference design does (Section IV of the
+   duty-cycle paper): PMOS sources from a mirror into DP and DM carrying half of the bias, with
+   longer loads and smaller caps to keep the output level and time constant. At typ it gave
+   +31.3 dBm (codes 40 and 40, 13.9 dB gain, I_M shift 0.98%), with 40% of the bias +32.5 dBm,
+   and with 20 um switches +30.8 dBm. The injection sources add their own IMD2 and mismatch,
+   so this was dropped.
+2. Longer switches (64/0.2 um): +29.5 dBm at typ. Dropped.
+3. Narrower switches at the same current, which switch harder at the same LO:
+   30 um gave +34.5, +34.4 and +50.1 dBm at typ, slow_cold and fast_hot, with 57 mV of
+   V_DS - V_DSAT at slow_cold and 10.0 dB of gain at fast_hot (conversion bench, codes 32 and 32).
+   24 um gave +36.7, +38.5 and +50.8 dBm, but its margin fell to 46.6 mV at slow_cold, under the
+   50 mV row, and its fast_hot gain to 9.7 dB.
+   With a smaller switch replica in each DAC (5 um, so the window sits at the switches' current
+   density) 24 um gave +39.8, +37.9 and +50.3 dBm with 53 mV of margin and 9.6 dB of gain at
+   fast_hot, and that is the design now. A 5% larger load on top of it added only 0.15 dB of gain
+   at fast_hot, because the narrower switches lose RF current into DP's capacitance rather than
+   gain through the loads, so the loads stayed.
+
+With mismatch and the comparator's thresholds in the search (`signoff sim signoff/mixer.toml
+calibration --schematic`, five seeds at each corner) the 24 um design gave calibrated IIP2 on
+the transistors of +37.8 to +55.2 dBm at typ, +34.6 to +39.7 dBm at slow_cold and +42.0 to
++50.3 dBm at fast_hot, against +31.7 dBm worst with 40 um. The same run after the gain repairs
+for the drawn core (8 pF RF coupling, single 12 um fingers in the gm row, see below) gave +38.6
+to +73.7 dBm at typ, +36.2 to +39.6 dBm at slow_cold and +39.1 to +49.7 dBm at fast_hot, so
+every corner and seed clears +36 dBm on the schematic, by 0.2 dB at slow_cold seed 1. The model
+will carry pair 2's change of share between the phases (next issue).
+
 ## Calibration logic
 
 **Unused bit of the rounding sum.** Verilator's lint stopped the cosimulation build. The average
@@ -135,6 +210,58 @@ narrower port first, and scripts/build_cosim.sh fails if that order changes.
 for the offset window, and ngspice reports each stop as an interrupted simulation. The cal-long
 runner accepts an interruption only right after the deck's own stop condition.
 
+
+**Calibration runs of 19 CPU-minutes on the extracted core.** Even with the wide gm fingers a
+calibration run on the extracted core took 1143 CPU-seconds at typ, and CI holds 18 such runs.
+Both 500 ns transients of the bench limited the step to 1/64 of the LO period. At 1/32 the same
+run (typ, extracted core, nominal devices) returned the same codes (42 and 42), an offset of
+2.06 mV against 2.15 mV, IIP2 of +39.46 dBm against +39.49 dBm and the same gain to 0.01 dB, in
+729 CPU-seconds. Fix: the calibration bench's transients use 1/32 of the LO period.
+
+## Corner crossings
+
+`make crossings` runs the shortest bench of each block once at the crossings of the plan:
+conversion for mixer_core, lo_bias and lo_dac, the comparator's thresholds with the LO held for
+comparator and input_swap, and one calibration for the whole loop. The run below was on the
+schematic (`--schematic`, 24 um switches), nominal devices, 41 CPU-minutes. Where the plan gives
+no supply, the crossing runs at 1.2 V, and where it gives no passives, they are typical.
+
+| Crossing | Gain (dB) | BW (MHz) | V_DS - V_DSAT (mV) | Codes | Offset (mV) | IIP2 (dBm) | Gain at codes (dB) |
+|---|---|---|---|---|---|---|---|
+| ff, 85 C, 1.14 V | 9.45 | 72.7 | 52.7 | 42, 43 | 1.45 | +55.9 | 9.26 |
+| ss, 85 C, 1.14 V, R and C high | 10.20 | 55.9 | 27.2 | 45, 45 | 0.16 | +45.3 | 10.09 |
+| ss, 85 C, R and C low | 9.18 | 75.0 | 64.1 | 45, 44 | 0.19 | +45.9 | 9.13 |
+| ff, -20 C, R and C high | 12.65 | 58.5 | 99.5 | 42, 42 | 0.67 | +40.3 | 12.47 |
+| ss, -20 C, R and C low | 11.18 | 73.5 | 88.4 | 45, 45 | 1.12 | +35.3 | 11.15 |
+
+The comparator decided with the right polarity at every crossing, with thresholds within
+0.15 mV of zero, and every search ended inside the code range.
+
+**M_P's drain margin of 27 mV at ss, 85 C, 1.14 V with R and C high.** DP bottoms out at the LO
+crossing near the gate DC less the switch's V_GS at half the current. The gate DC comes from the
+DAC string off VDD and sat at 830 mV there, while M_P's V_DSAT is about 150 mV when hot. Scratch
+conversion runs at ss and 85 C gave 64 mV at 1.2 V with R and C low, 52 mV at 1.2 V with R and C
+high, 33 mV at 1.14 V with typical passives and 27 mV at 1.14 V with R and C high, so the supply
+costs about 0.4 V/V of margin. The locked slow_cold corner is cold, where V_DSAT is some 35 mV
+lower, so it does not show. Not mended yet: a string that tracks M_P's V_DSAT rather than the
+supply is the likely fix, and the case stands on the pending list. The gain of 9.18 dB at ss,
+85 C with R and C low leaves 0.2 dB on the schematic and I_M's shift reads 1.1 to 2.2% there.
+
+## Noise estimate
+
+**The LO sources could not hold the quad.** The 0.7 pF coupling caps in lo_bias block DC, so
+LO sources set to DC levels behind their 50 ohm resistors left every gate at the DAC level.
+Fix: the noise deck feeds the held gate levels through 1 kH inductors from LOP and LOM to the
+four gate nets. They are open at every frequency the deck analyses. A scratch transient with
+them stopped on "timestep too small", so the deck runs no transient.
+
+**The held quad alone read about 6 dB.** The hold current made the DAC select PMOS look noisy,
+and the held quad shows neither the switches' noise around the LO crossings nor the baseband
+noise of the gate networks, which moves the crossings and so the duty cycle. Fix: a second
+.noise run with the quad balanced (every gate at the DAC level), with the switch noise scaled by
+I/(pi A g_pair) and the gate noise by (R_L I/(pi A))^2. The estimate then reads 12.1 to 13.4 dB
+over the corners (schematic, `signoff sim ... noise`), dominated by the 5 kohm lo_bias resistors
+and the fine-select PMOS of lo_dac. The rppd loads make 1.00 times 4kT/R in .noise.
 
 ## Bench runner
 
