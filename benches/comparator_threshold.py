@@ -30,13 +30,13 @@ SWAP_CYCLES = 2
 STAGES = {
     "coarse": (2e-3, 10e-3, (0,)),
     "fine": (0.25e-3, 1.5e-3, (0, 1)),
-    "lo": (0.25e-3, 1.25e-3, (0, 1)),
+    "lo": (0.25e-3, 0.75e-3, (0, 1)),
 }
 GAP_MARGIN = 1.5          # largest step at the flip, in ramp steps
 TEST_CURRENT = 10e-6
 
 MAX_STEP = "5n"
-MAX_STEP_LO = "6.64p"     # 1/64 of the LO period
+MAX_STEP_LO = "13.28p"    # 1/32 of the LO period
 RUNNING_SETTLE = 80       # ns of LO before the offset window
 DRIVEN_SETTLE = 20        # ns after the test current steps, eight output time constants
 RUNNING_CURRENT = 40e-6

@@ -216,7 +216,11 @@ calibration run on the extracted core took 1143 CPU-seconds at typ, and CI holds
 Both 500 ns transients of the bench limited the step to 1/64 of the LO period. At 1/32 the same
 run (typ, extracted core, nominal devices) returned the same codes (42 and 42), an offset of
 2.06 mV against 2.15 mV, IIP2 of +39.46 dBm against +39.49 dBm and the same gain to 0.01 dB, in
-729 CPU-seconds. Fix: the calibration bench's transients use 1/32 of the LO period.
+729 CPU-seconds. Fix: the calibration bench's transients use 1/32 of the LO period. The
+threshold bench's ramps with the LO running still took 26 CPU-minutes on the extracted core at
+1/32 of the LO period (typ). They now span 0.75 mV either side of the threshold taken with the
+LO held, 1.5 times the row's limit, instead of 1.25 mV, which removes 8 of the 27 clock cycles
+of each phase.
 
 ## Corner crossings
 
