@@ -83,10 +83,18 @@ datasheet:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration at once, each log printed whole when all are done
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlist layout
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc)" = 0 ] || status=1; \
 	done; exit $$status
 
 test: unit signoff
