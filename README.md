@@ -32,9 +32,37 @@ come from transistor runs of the whole mixer at the same corner and seed. The ru
 
 - CI: `signoff run signoff/mixer.toml`, extracted core, in the clean-clone `.ci/run` of this tree;
 - schematic: `signoff sim signoff/mixer.toml calibration conversion --schematic` at the three
-  corners, five seeds each, which CI does not run.
+  corners, five seeds each, which CI does not run. Its calibration runs still limited the
+  transient step to 1/64 of the LO period (see the design notes on the step).
 
-RESULTS_TABLE
+| Row (limit) | Extracted core, CI: worst, where | Schematic: worst, where | Source | Status |
+|---|---|---|---|---|
+| Conversion gain (at least 9 dB) | 9.32 dB, fast_hot (12.11 dB at slow_cold) | 10.58 dB, fast_hot | transistors | met |
+| Offset after calibration (at most 5 mV) | 2.31 mV, fast_hot seed 5 | 2.46 mV, typ seed 1 | transistors at the model's codes | met |
+| IIP2 after calibration (at least +30 dBm) | +39.9 dBm, fast_hot seed 2 | +44.3 dBm, fast_hot seed 4 | model | met |
+| IIP2 after calibration, stretch (at least +40 dBm) | +39.9 dBm, fast_hot seed 2 | +44.3 dBm | model | missed on the extraction, pending |
+| IIP2 model against transistors at codes 32 and 32 (at most 3 dB) | 12.9 dB (+19.4 against +32.4 dBm) | | model and transistors, typ | missed, pending |
+| Whole circuit, IIP2 after calibration, typ (at least +30 dBm) | +39.5 dBm | +40.7 dBm | transistors | met |
+| Whole circuit, IIP2 after calibration, every corner and seed (at least +30 dBm) | +33.4 dBm, slow_cold seed 1 | +36.2 dBm, slow_cold seed 1 | transistors | met |
+| Calibration time (at most 60 us) | 3.94 us | | Icarus, logic bench | met |
+| Baseband bandwidth (at least 40 MHz) | 50.8 MHz, slow_cold | 54.0 MHz, slow_cold | transistors | met |
+| Supply power (at most 9 mW) | 3.03 mW, typ | 3.05 mW, typ | transistors | met |
+| Load imbalance as drawn (4.9 to 5.1%) | 5.00%, typ | 5.00% | transistors | met |
+| DSB noise figure, stretch (at most 12 dB) | not measured | 13.7 dB, fast_hot (estimate) | schematic only | missed, pending |
+| Logic bench failures, reset unknowns (0, 0) | 0, 0 | | Icarus | met |
+| Setup and hold slack, routed logic (at least 0) | 37.8 ns, 0.132 ns | | OpenROAD flow, slow and fast corners | met |
+| Router and DRC violations (0) | 0 | | OpenROAD flow | met |
+| Own row: V_DS - V_DSAT of M_P and M_M (at least 50 mV) | 56.6 mV, slow_cold | 47.7 mV, slow_cold | transistors | met on the extraction |
+| Own row: gain at the calibrated codes (at least 9 dB) | 9.14 dB, fast_hot seed 3 | 10.37 dB, fast_hot seed 4 | transistors | met |
+| Own row: I_M shift between phases (at most 1%) | 1.87%, fast_hot seed 1 | 1.87%, fast_hot seed 3 | transistors | missed, pending |
+| Own row: comparator threshold shift with the LO running (at most 0.5 mV) | 0.24 mV, typ | | transistors | met |
+| mixer_core alone, gain with a bench LO (at least 9 dB, `signoff/core.toml`) | 9.58 dB, fast_hot | | extracted core | met |
+
+The extracted core passes DRC and LVS in `signoff/core.toml`, with 2.09 pF of wiring
+capacitance over 59,250 um2, and the planted layout fault (an MM2 gate strapped to GP2) is caught
+by LVS. Every transistor figure above comes from whole-mixer transients, with the model's search
+fed by the comparator's own thresholds at each corner and seed. Offset and the IIP2 rows of the
+transistors are judged at the codes that search returns.
 
 `make cal-long` ran the whole calibration once on transistors at typ with mixer_cal inside
 ngspice (d_cosim, Verilator), nominal devices, with the earlier 40 um switches on the schematic.
@@ -98,16 +126,21 @@ ignored, and the codes and done hold until the next rising edge or reset.
 
 | Bench | Kind | What it runs | Figures | CPU at typ, extracted core |
 |---|---|---|---|---|
-| conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 200 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | CPU_CONVERSION |
-| calibration | command | operating points, load and gate AC runs, a 500 ns parameter transient, the comparator's thresholds with the LO held, the model's search, a 500 ns transient at the model's codes | iip2_cal_dbm (model), threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | CPU_CALIBRATION |
-| twotone | command | the same runs at codes 32 and 32, without the search | iip2_model_dbm, iip2_tr_dbm, iip2_delta_db (magnitude) | CPU_TWOTONE |
-| threshold | command | the comparator's decision threshold inside the whole mixer in both phases, direct and swapped, first with the LO held, then with it running; fails on a reversed polarity | threshold_*_mv, lo_shift_abs_mv | CPU_THRESHOLD |
+| conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 200 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | about 210 s |
+| calibration | command | operating points, load and gate AC runs, a 500 ns parameter transient, the comparator's thresholds with the LO held, the model's search, a 500 ns transient at the model's codes | iip2_cal_dbm (model), threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 580 to 830 s |
+| twotone | command | the same runs at codes 32 and 32, without the search | iip2_model_dbm, iip2_tr_dbm, iip2_delta_db (magnitude) | about 520 s |
+| threshold | command | the comparator's decision threshold inside the whole mixer in both phases, direct and swapped, first with the LO held, then with it running; fails on a reversed polarity | threshold_*_mv, lo_shift_abs_mv | about 1140 s (94 s with the LO held) |
 | logic | command | Icarus: self-checking bench (26 plants, 5 sequence checks) and reset test | failures, reset_unknowns, cal_time_us | 0.2 s |
 | flow | command | mixer_cal through the stock OpenROAD flow, slow and fast corners, 5% derate | setup_slack_ns, hold_slack_ns, violations | 120 s |
 | noise | deck | .noise of the whole mixer at codes 32 and 32, quad held and balanced, at 1 MHz and both RF sidebands; schematic core only (`make noise`) | nf_dsb_db (estimate), gain_est_db, duty_gain, noise_*_nv, load_noise_ratio | 3 s (schematic) |
-| core_gain | deck | mixer_core alone (`signoff/core.toml`), bench LO at the gates, extracted | gain_db | CPU_CORE |
+| core_gain | deck | mixer_core alone (`signoff/core.toml`), bench LO at the gates, extracted | gain_db | about 125 s |
 
-CI_TIMING
+The CPU times are the wall times of single-threaded runs in the clean-clone CI run on 8 cores,
+which kept every core busy; the threshold bench's are its own CPU count. A whole `signoff run`
+of `signoff/mixer.toml` holds 3 conversion runs, 16 calibration runs, one twotone run, the
+threshold, logic, flow and noise benches and the reruns of three planted faults, and
+`signoff/core.toml` runs beside it. The clean-clone `.ci/run` takes about 50 minutes on 8 cores,
+over the 30 minutes aimed for, and stands on the pending list.
 
 `make cal-model` reruns the model on every saved calibration run folder with comparator offsets
 from -10 to +10 mV and writes build/cal_model/records.csv. `make datasheet` writes

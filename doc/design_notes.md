@@ -38,6 +38,23 @@ gave 1.68% (1.44% at slow_cold, 1.82% at fast_hot); M_M at 210/0.3 um, for less 
 the same current, gave 1.79%, so M_M's own output conductance is not the main path. The best
 figure that keeps the IIP2 is the 24 um design's.
 
+`make imd2-sweep` on the final design (schematic, `--schematic`, typ, nominal devices, step
+1/32 of the LO period) records IMD2 as a phasor against LO_DC1 at two LO_DC2 codes:
+
+| LO_DC1 | Offset, LO_DC2 = 32 (mV) | IMD2, LO_DC2 = 32 (uV) | Offset, LO_DC2 = 42 (mV) | IMD2, LO_DC2 = 42 (uV) | IIP2 at 42 (dBm) |
+|---|---|---|---|---|---|
+| 36 | -25.3 | -32.3 - 25.9j | -12.5 | -107.9 + 17.9j | +28.7 |
+| 39 | -21.8 | 6.0 - 37.8j | -9.0 | -70.1 + 5.5j | +32.5 |
+| 42 | -16.6 | 52.3 - 42.4j | -3.9 | -22.9 + 4.3j | +42.1 |
+| 45 | -12.0 | 94.4 - 45.8j | 0.7 | 18.5 + 0.4j | +44.1 |
+| 48 | -7.1 | 152.0 - 61.2j | 5.6 | 73.4 - 10.9j | +32.1 |
+| 51 | -2.9 | 176.4 - 58.6j | 9.8 | 94.8 - 5.8j | +29.9 |
+
+With LO_DC2 at its calibrated 42, the in-phase IMD2 now crosses zero near LO_DC1 = 43.6 and
+the offset near 44.5, under one code apart, where the 40 um switches left three to four codes,
+and the quadrature part stays under 5 uV there. With LO_DC2 at 32 the IMD2 null lies near 38.6,
+so LO_DC2 still moves the IMD2 null of LO_DC1, by about half a code for each code.
+
 **Gain of 8.5 dB at fast_hot on the first extracted core.** The drawn core with 24 um switches
 lost 1.1 dB against the schematic (9.65 dB) in the conversion bench. Scratch runs of the same
 deck with groups of the extracted wiring capacitance taken out located the loss: DP and DM
@@ -52,6 +69,14 @@ divider from 0.86 to 0.92. `signoff sim signoff/mixer.toml conversion` on the ex
 gave 9.3 dB at fast_hot, 10.9 dB at typ and 12.1 dB at slow_cold, and the schematic 10.6 dB at
 fast_hot. DP's and DM's wiring still costs 0.5 dB at fast_hot, so the gain row keeps only 0.3 dB
 on the extraction there.
+
+**M_P's drain margin of 47.7 mV at slow_cold on the schematic.** With the switches in 2 um
+fingers (24 um, ng = 12) the conversion bench on the schematic reads 47.7 mV at slow_cold, under
+the 50 mV row, while the extracted core reads 56.6 mV and passes. The narrow fingers raise the
+switches' threshold, so DP sits lower. A scratch run with single 6 um fingers (ng = 4) gave
+77 mV at slow_cold and 10.6 dB at fast_hot on the schematic. The layout script's quad cannot
+draw single-finger units yet: both rows then drop their sources from the same strip, and a
+first try shorted DP to DM in LVS. Not fixed yet; the row is judged on the extraction.
 
 ## lo_dac
 
