@@ -139,7 +139,7 @@ The CPU times are the wall times of single-threaded runs in the clean-clone CI r
 which kept every core busy; the threshold bench's are its own CPU count. A whole `signoff run`
 of `signoff/mixer.toml` holds 3 conversion runs, 16 calibration runs, one twotone run, the
 threshold, logic, flow and noise benches and the reruns of three planted faults, and
-`signoff/core.toml` runs beside it. The clean-clone `.ci/run` takes about 50 minutes on 8 cores,
+`signoff/core.toml` runs beside it. A clean-clone `.ci/run` took 42 minutes on 8 cores (206 CPU-minutes),
 over the 30 minutes aimed for, and stands on the pending list.
 
 `make cal-model` reruns the model on every saved calibration run folder with comparator offsets
