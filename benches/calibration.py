@@ -16,7 +16,7 @@ from analysis import metrics  # noqa: E402
 from analysis.tones import F1, F2, IF1, TONE_AMPLITUDE  # noqa: E402
 from analysis.waveform import MeasurementError, mean, phasor, read_wrdata  # noqa: E402
 from benches.comparator_threshold import NAMES, extract_thresholds  # noqa: E402
-from benches.mixer_deck import (SimulationError, bench_common, code_sources, header,  # noqa: E402
+from benches.mixer_deck import (RF_COPIES, SimulationError, bench_common, code_sources, header,  # noqa: E402
                                 mixer_instance, pwl_source, run)
 from model.mixer_model import HIGH, LOW, MID, Mixer  # noqa: E402
 from model.parameter_runs import NS, PARAMETER_END, STATES, TONE_START, read_parameters, window  # noqa: E402
@@ -56,15 +56,8 @@ Rrf rfs rf 50
 Iacp 0 outp dc 0 ac {{acp}}
 Iacm 0 outm dc 0 ac {{acm}}
 
-* copies of M_P and M_M at the core's gate and drain voltages
-* The extracted core has no single M_P or M_M to probe, so gm and I_M are read from these copies.
-* Keep their size equal to the core's.
-Egrf grf_copy 0 xmix.xcore.grf 0 1
-Edp dp_copy 0 xmix.xcore.dp 0 1
-XMrfp_copy dp_copy grf_copy 0 0 sg13_lv_nmos w=300u l=0.2u ng=25 m=1
-Egmm gmm_copy 0 xmix.xcore.gmm 0 1
-Edm dm_copy 0 xmix.xcore.dm 0 1
-XMrfm_copy dm_copy gmm_copy 0 0 sg13_lv_nmos w=300u l=0.2u ng=25 m=1
+* copies of M_P and M_M, for gm and I_M
+.include {RF_COPIES}
 .options klu
 .control
 set num_threads=1
@@ -173,7 +166,8 @@ Vswap swap 0 0
 Vclk cmpclk 0 0
 {bench_common()}
 {tone_sources(TONE_START)}
-.options method=gear
+* KLU: the extracted core's floating resistor bodies give the default solver a poor pivot order
+.options method=gear klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -198,7 +192,8 @@ Vswap swap 0 0
 Vclk cmpclk 0 0
 {bench_common()}
 {tone_sources(FINAL_TONE_START, FLIP)}
-.options method=gear
+* KLU: the extracted core's floating resistor bodies give the default solver a poor pivot order
+.options method=gear klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -98,7 +98,8 @@ Vswap swap 0 0
 Vclk cmpclk 0 0
 Iinjp 0 outp {step}
 Iinjm outm 0 {step}
-.options method=gear
+* KLU: the extracted core's floating resistor bodies give the default solver a poor pivot order
+.options method=gear klu
 .control
 set num_threads=1
 save v(outp) v(outm)
@@ -169,7 +170,8 @@ end""")
 Vclk cmpclk 0 {clock}
 Iinjp 0 outp {injection}
 Iinjm outm 0 {injection}
-.options method=gear
+* KLU: the extracted core's floating resistor bodies give the default solver a poor pivot order
+.options method=gear klu
 .control
 set num_threads=1
 save v(outp) v(outm) v(cmpout) v(vdd)

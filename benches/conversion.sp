@@ -42,15 +42,8 @@ XCnp outp 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
 XCnm outm 0 cap_cmim w=12.9e-6 l=12.9e-6 m=1
 XCl cmpout 0 cap_cmim w=2.6e-6 l=2.6e-6 m=1
 
-* copies of M_P and M_M at the core's gate and drain voltages
-* The extracted core has no single M_P or M_M to probe, so V_DSAT is read from these copies.
-* Keep their size equal to the core's.
-Egrf grf_copy 0 xmix.xcore.grf 0 1
-Edp dp_copy 0 xmix.xcore.dp 0 1
-XMrfp_copy dp_copy grf_copy 0 0 sg13_lv_nmos w=300u l=0.2u ng=25 m=1
-Egmm gmm_copy 0 xmix.xcore.gmm 0 1
-Edm dm_copy 0 xmix.xcore.dm 0 1
-XMrfm_copy dm_copy gmm_copy 0 0 sg13_lv_nmos w=300u l=0.2u ng=25 m=1
+* copies of M_P and M_M, for V_DSAT
+.include $ROOT/benches/rf_copies.inc
 
 * KLU, because the extracted core's floating resistor bodies give the default solver a poor pivot
 * order and ten times the factoring time

@@ -33,7 +33,8 @@ Rrf rfs rf 50
 Cloadp outp 0 250f
 Cloadm outm 0 250f
 
-.options method=gear reltol=1e-4
+* KLU: the extracted core's floating resistor bodies give the default solver a poor pivot order
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -9,6 +9,7 @@ from analysis.tones import F1, F2, LO, TONE_AMPLITUDE  # noqa: F401
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LO_DRIVE = os.path.join(ROOT, "benches", "lo_drive.inc")
+RF_COPIES = os.path.join(ROOT, "benches", "rf_copies.inc")
 EDGE = 0.2e-9
 
 

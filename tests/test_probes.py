@@ -49,15 +49,22 @@ def decks(static_deck):
     return {"conversion": (ROOT / "benches" / "conversion.sp").read_text(), "static": static_deck}
 
 
-def test_copies_have_the_core_size(static_deck):
-    expected = schematic_sizes()
+COPIES_FILE = ROOT / "benches" / "rf_copies.inc"
+
+
+def test_copies_have_the_core_size():
+    assert device_sizes(COPIES_FILE.read_text().splitlines(), set(COPIES)) == schematic_sizes()
+
+
+def test_both_decks_read_the_copies(static_deck):
     for name, text in decks(static_deck).items():
-        assert device_sizes(text.splitlines(), set(COPIES)) == expected, name
+        assert re.search(r"^\.include \S*benches/rf_copies\.inc$", text, re.MULTILINE), name
 
 
 def test_no_probe_inside_the_core(static_deck):
     # The extracted core renames its devices, so a probe into it fails there.
-    for name, text in decks(static_deck).items():
+    texts = dict(decks(static_deck), copies=COPIES_FILE.read_text())
+    for name, text in texts.items():
         assert not re.search(r"@\w\.xmix\.xcore\.", text, re.IGNORECASE), name
 
 

@@ -247,6 +247,22 @@ threshold bench's ramps with the LO running still took 26 CPU-minutes on the ext
 LO held, 1.5 times the row's limit, instead of 1.25 mV, which removes 8 of the 27 clock cycles
 of each phase.
 
+**A clean-clone CI of 38 to 42 minutes on 8 cores.** The transients of the calibration and
+threshold benches ran with ngspice's default sparse solver, which the conversion bench had already
+left for KLU: the extracted core's floating resistor bodies give it a poor pivot order. A 60 ns
+piece of the final deck (typ, extracted core, nominal devices) took 23.2 CPU-seconds with the
+default solver and 15.1 with KLU; on the schematic the two were equal (14.9 and 14.8). Scratch
+`signoff sim` runs of the whole calibration bench at typ and slow_cold (nominal devices, four runs
+on eight cores) took 318 and 320 s with KLU, with the codes, offset (2.058 mV), IIP2 (+39.46 dBm)
+and gain (10.755 dB) at typ equal to the default solver's to the printed digits. A maximum step of
+1/16 of the LO period was tried as well: it was slower (153 and 161 s for the parameter transient
+against 131 and 128 s) and gave +26.4 dBm at slow_cold where 1/32 gives +34.2 dBm, so it was
+dropped. The threshold bench with KLU took 580 CPU-seconds for its ramps with the LO running
+(1140 before) and read the same 0.24 mV shift; core_gain read the same 11.005 dB in 56 s. The
+conversion bench at 1/32 of the LO period instead of 1/64 read 0.02 to 0.04 dB less gain; it
+stays at 1/64, since its gain row has 0.3 dB of margin at fast_hot. Fix: KLU in every transient
+of the calibration, threshold and core_gain benches; the noise bench keeps the default solver.
+
 ## Corner crossings
 
 `make crossings` runs the shortest bench of each block once at the crossings of the plan:
