@@ -126,21 +126,23 @@ ignored, and the codes and done hold until the next rising edge or reset.
 
 | Bench | Kind | What it runs | Figures | CPU at typ, extracted core |
 |---|---|---|---|---|
-| conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 200 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | about 210 s |
-| calibration | command | operating points, load and gate AC runs, a 500 ns parameter transient, the comparator's thresholds with the LO held, the model's search, a 500 ns transient at the model's codes | iip2_cal_dbm (model), threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 580 to 830 s |
-| twotone | command | the same runs at codes 32 and 32, without the search | iip2_model_dbm, iip2_tr_dbm, iip2_delta_db (magnitude) | about 520 s |
-| threshold | command | the comparator's decision threshold inside the whole mixer in both phases, direct and swapped, first with the LO held, then with it running; fails on a reversed polarity | threshold_*_mv, lo_shift_abs_mv | about 1140 s (94 s with the LO held) |
+| conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 200 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | about 140 s |
+| calibration | command | operating points, load and gate AC runs, a 500 ns parameter transient, the comparator's thresholds with the LO held, the model's search, a 500 ns transient at the model's codes | iip2_cal_dbm (model), threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 340 to 440 s |
+| twotone | command | the same runs at codes 32 and 32, without the search | iip2_model_dbm, iip2_tr_dbm, iip2_delta_db (magnitude) | about 350 s |
+| threshold | command | the comparator's decision threshold inside the whole mixer in both phases, direct and swapped, first with the LO held, then with it running; fails on a reversed polarity | threshold_*_mv, lo_shift_abs_mv | about 660 s (60 s with the LO held) |
 | logic | command | Icarus: self-checking bench (26 plants, 5 sequence checks) and reset test | failures, reset_unknowns, cal_time_us | 0.2 s |
 | flow | command | mixer_cal through the stock OpenROAD flow, slow and fast corners, 5% derate | setup_slack_ns, hold_slack_ns, violations | 120 s |
 | noise | deck | .noise of the whole mixer at codes 32 and 32, quad held and balanced, at 1 MHz and both RF sidebands; schematic core only (`make noise`) | nf_dsb_db (estimate), gain_est_db, duty_gain, noise_*_nv, load_noise_ratio | 3 s (schematic) |
-| core_gain | deck | mixer_core alone (`signoff/core.toml`), bench LO at the gates, extracted | gain_db | about 125 s |
+| core_gain | deck | mixer_core alone (`signoff/core.toml`), bench LO at the gates, extracted | gain_db | about 90 s |
 
 The CPU times are the wall times of single-threaded runs in the clean-clone CI run on 8 cores,
 which kept every core busy; the threshold bench's are its own CPU count. A whole `signoff run`
 of `signoff/mixer.toml` holds 3 conversion runs, 16 calibration runs, one twotone run, the
 threshold, logic, flow and noise benches and the reruns of three planted faults, and
-`signoff/core.toml` runs beside it. A clean-clone `.ci/run` took 42 minutes on 8 cores (206 CPU-minutes),
-over the 30 minutes aimed for, and stands on the pending list.
+`signoff/core.toml` runs beside it. A clean-clone `.ci/run` of commit e60c955 with an empty HOME
+took 1522 s (25.4 minutes) on 8 cores, of which the spec runs of `signoff/mixer.toml` took 1188 s
+and its three fault reruns 329 s. The transients use KLU, which cut the calibration runs from 580
+to 830 s to 340 to 440 s on the extracted core (design notes).
 
 `make cal-model` reruns the model on every saved calibration run folder with comparator offsets
 from -10 to +10 mV and writes build/cal_model/records.csv. `make datasheet` writes
