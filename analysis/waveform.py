@@ -83,3 +83,32 @@ def _step(time):
     if len(time) < 2:
         raise MeasurementError("waveform has fewer than two samples")
     return (time[-1] - time[0]) / (len(time) - 1)
+
+
+
+# settling time constants tried by phasor_on_tail, 2 to 100 ns
+TAIL_TIME_CONSTANTS = np.geomspace(2e-9, 100e-9, 60)
+
+
+def phasor_on_tail(time, values, frequency, start, stop):
+    """Complex amplitude of a tone riding on the settling tail of a step before the window.
+
+    The window is fitted by least squares with the tone, a straight line and one decaying
+    exponential, whose time constant is the one of TAIL_TIME_CONSTANTS that leaves the least
+    residual. A plain phasor would take part of the tail for the tone.
+    """
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise MeasurementError(f"window of {stop - start:g} s holds {periods:g} periods of {frequency:g} Hz")
+    samples, step = window(time, values, start, stop)
+    elapsed = step * np.arange(len(samples))
+    angle = 2 * math.pi * frequency * (start + elapsed)
+    fixed = [np.cos(angle), np.sin(angle), np.ones_like(elapsed), elapsed / (stop - start)]
+    best = None
+    for constant in TAIL_TIME_CONSTANTS:
+        basis = np.column_stack(fixed + [np.exp(-elapsed / constant)])
+        solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+        residual = float(np.sum((basis @ solution - samples) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, complex(solution[0], -solution[1]))
+    return best[1]

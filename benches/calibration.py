@@ -9,6 +9,9 @@ import argparse
 import math
 import os
 import sys
+import textwrap
+
+import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
@@ -19,11 +22,15 @@ from benches.comparator_threshold import NAMES, extract_thresholds  # noqa: E402
 from benches.mixer_deck import (RF_COPIES, SimulationError, bench_common, code_sources, header,  # noqa: E402
                                 mixer_instance, pwl_source, run)
 from model.mixer_model import HIGH, LOW, MID, Mixer  # noqa: E402
-from model.parameter_runs import NS, PARAMETER_END, STATES, TONE_START, read_parameters, window  # noqa: E402
+from model.parameter_runs import (COPY_LEAD, INJECTION, INJECTION_END, NS, PARAMETER_END, RF_INJECTION, STATES,  # noqa: E402
+                                  SWITCHING_FLIP, TONE_END, TONE_START, read_parameters, window)  # noqa: E402
 
 IMD2 = F2 - F1
 STEP = "5p"
 MAX_STEP = "13.28p"      # 1/32 of the LO period
+
+# replayed copy of M_P: every other sample
+COPY_DECIMATION = 2
 
 # final transient, ns
 OFFSET_WINDOW = (100, 200)
@@ -44,19 +51,18 @@ def static_deck():
     return f"""* calibration: operating points and small-signal runs of the whole mixer
 {header()}
 {mixer_instance()}
-.param code=32 enable=1 iref=100u acp=0 acm=0 acr=0
+.param code=32 enable=1 iref=100u acp=0 acm=0
 .func sel(k,n) {{(k==n) ? 0 : vdd}}
 {chr(10).join(selects)}
 Vrfen rfen 0 {{enable*vdd}}
 Vswap swap 0 0
 Vclk cmpclk 0 0
 {bench_common(iref="{iref}")}
-Vrf rfs 0 dc 0 ac {{acr}}
-Rrf rfs rf 50
+Rrf rf 0 50
 Iacp 0 outp dc 0 ac {{acp}}
 Iacm 0 outm dc 0 ac {{acm}}
 
-* copies of M_P and M_M, for gm and I_M
+* copies of M_P and M_M, for I_M
 .include {RF_COPIES}
 .options klu
 .control
@@ -73,29 +79,11 @@ while k < 64
 end
 alterparam code = 32
 
-* M_P's gm around its bias, and I_M in both phases
-alterparam iref = 98u
+* I_M in both phases
 reset
 op
-let gm = @n.xmrfp_copy.nsg13_lv_nmos[gm]
-let gate = v(xmix.xcore.grf)
 let im = @n.xmrfm_copy.nsg13_lv_nmos[ids]
-echo "mirror_low $&gm $&gate $&im"
-alterparam iref = 100u
-reset
-op
-let gm = @n.xmrfp_copy.nsg13_lv_nmos[gm]
-let gate = v(xmix.xcore.grf)
-let im = @n.xmrfm_copy.nsg13_lv_nmos[ids]
-echo "mirror_mid $&gm $&gate $&im"
-alterparam iref = 102u
-reset
-op
-let gm = @n.xmrfp_copy.nsg13_lv_nmos[gm]
-let gate = v(xmix.xcore.grf)
-let im = @n.xmrfm_copy.nsg13_lv_nmos[ids]
-echo "mirror_high $&gm $&gate $&im"
-alterparam iref = 100u
+echo "mirror_mid $&im"
 alterparam enable = 0
 reset
 op
@@ -107,49 +95,42 @@ alterparam enable = 1
 alterparam iref = 0
 alterparam acp = 1
 reset
-ac lin 3 1k 20meg
-let z = v(outp)
-let zr0 = real(z[0])
-let zi0 = imag(z[0])
-let zr1 = real(z[2])
-let zi1 = imag(z[2])
-echo "loadp $&zr0 $&zi0 $&zr1 $&zi1"
+ac lin 1 1k 1k
+let z = real(v(outp))
+echo "loadp $&z"
 alterparam acp = 0
 alterparam acm = 1
 reset
-ac lin 3 1k 20meg
-let z = v(outm)
-let zr0 = real(z[0])
-let zi0 = imag(z[0])
-let zr1 = real(z[2])
-let zi1 = imag(z[2])
-echo "loadm $&zr0 $&zi0 $&zr1 $&zi1"
+ac lin 1 1k 1k
+let z = real(v(outm))
+echo "loadm $&z"
 alterparam acm = 0
 alterparam iref = 100u
 
-* RF pin to M_P's gate
-alterparam acr = 1
-reset
-ac lin 3 2.36g 2.38g
-let ratio = mag(v(xmix.xcore.grf)) / mag(v(rf))
-let ratio1 = ratio[0]
-let ratio2 = ratio[2]
-echo "gate $&ratio1 $&ratio2"
 echo "bench done"
 .endc
 .end
 """
 
 
-def tone_sources(start, flip=None):
-    tone2 = f"{TONE_AMPLITUDE}*sin(2*pi*{F2:.6g}*(time-{start}n))"
-    if flip is None:
-        gate = f"u(time-{start}n)"
-    else:
-        gate = f"(u(time-{start}n)-2*u(time-{flip}n))"
-    return f"""Vt1 rft1 0 sin(0 {TONE_AMPLITUDE} {F1:.6g} {start}n)
-Bt2 rfs rft1 V={tone2}*{gate}
+def tone_sources(start, flip=None, stop=None):
+    gate = f"u(time-{start}n)"
+    if stop is not None:
+        gate = f"(u(time-{start}n)-u(time-{stop}n))"
+    gate2 = gate if flip is None else f"(u(time-{start}n)-2*u(time-{flip}n))"
+    return f"""Bt1 rft1 0 V={TONE_AMPLITUDE}*sin(2*pi*{F1:.6g}*(time-{start}n))*{gate}
+Bt2 rfs rft1 V={TONE_AMPLITUDE}*sin(2*pi*{F2:.6g}*(time-{start}n))*{gate2}
 Rrf rfs rf 50"""
+
+
+def injection_sources():
+    """Test currents into DP: 20 MHz through phase 1, then two RF tones with the RF port quiet."""
+    start = STATES["switching"][0]
+    stop = STATES["phase2_low"][0]
+    tone = f"sin(2*pi*{{frequency:.6g}}*(time-{start}n))"
+    return f"""Binj 0 xmix.xcore.dp I={INJECTION:g}*sin(2*pi*{IMD2:.6g}*time)*(1-u(time-{INJECTION_END}n))
+Brf1 0 xmix.xcore.dp I={RF_INJECTION:g}*{tone.format(frequency=F1)}*(u(time-{start}n)-u(time-{stop}n))
+Brf2 0 xmix.xcore.dp I={RF_INJECTION:g}*{tone.format(frequency=F2)}*(u(time-{start}n)-2*u(time-{SWITCHING_FLIP}n)+u(time-{stop}n))"""
 
 
 def parameter_deck():
@@ -165,17 +146,53 @@ def parameter_deck():
 Vswap swap 0 0
 Vclk cmpclk 0 0
 {bench_common()}
-{tone_sources(TONE_START)}
+{tone_sources(TONE_START, stop=TONE_END)}
+{injection_sources()}
 * KLU: the extracted core's floating resistor bodies give the default solver a poor pivot order
 .options method=gear klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outm) v(rf)
+save v(outp) v(outm) v(rf) v(xmix.xcore.grf) v(xmix.xcore.dp)
 tran {STEP} {PARAMETER_END}n 0 {MAX_STEP}
-linearize v(outp) v(outm) v(rf)
-wrdata parameters.txt v(outp) v(outm) v(rf)
+linearize v(outp) v(outm) v(rf) v(xmix.xcore.grf) v(xmix.xcore.dp)
+wrdata parameters.txt v(outp) v(outm) v(rf) v(xmix.xcore.grf) v(xmix.xcore.dp)
+echo "bench done"
+.endc
+.end
+"""
+
+
+def pwl_points(time, values, origin):
+    pairs = " ".join(f"{instant - origin:.6e} {value:.9g}" for instant, value in zip(time, values))
+    return "\n+ ".join(textwrap.wrap(pairs, 100))
+
+
+def copy_deck(folder):
+    """M_P's copy alone, its gate and drain replayed from the tones of the parameter transient.
+
+    A copy inside the parameter transient cost it 70% more time points, so it runs apart.
+    """
+    time, gate, drain = read_wrdata(os.path.join(folder, "parameters.txt"), ["v(xmix.xcore.grf)", "v(xmix.xcore.dp)"])
+    start, stop = (edge * NS for edge in STATES["tones"][4])
+    origin = start - COPY_LEAD * NS
+    kept = (time >= origin - 1e-15) & (time <= stop + 1e-15) & (np.arange(len(time)) % COPY_DECIMATION == 0)
+    return f"""* calibration: M_P's drain current at the tones, gate and drain replayed
+{header()}
+Vgate xmix.xcore.grf 0 pwl({pwl_points(time[kept], gate[kept], origin)})
+Vdrain xmix.xcore.dp 0 pwl({pwl_points(time[kept], drain[kept], origin)})
+Vgmm xmix.xcore.gmm 0 0
+Vdm xmix.xcore.dm 0 0
+.include {RF_COPIES}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {STEP} {(stop - origin) / NS:g}n 0 {STEP}
+let drain = -i(edp)
+linearize drain
+wrdata copy.txt drain
 echo "bench done"
 .endc
 .end
@@ -212,6 +229,7 @@ def extract_parameters(folder, vdd):
     """Run the static and parameter decks in the run folder, then read them."""
     run(static_deck(), "static", folder)
     run(parameter_deck(), "parameters", folder)
+    run(copy_deck(folder), "copy", folder)
     return read_parameters(folder, vdd)
 
 
@@ -250,7 +268,7 @@ def main():
         figures = dict(extras)
         if arguments.codes:
             code1, code2 = (int(part) for part in arguments.codes.split(","))
-            figures["iip2_model_dbm"] = mixer.iip2_dbm(code1, TONE_AMPLITUDE)
+            figures["iip2_model_dbm"] = mixer.iip2_dbm(code1, code2)
         else:
             # The search sees the comparator's own thresholds at this corner and seed, taken
             # with the LO held; the threshold bench measures the shift that the LO adds.
@@ -260,8 +278,8 @@ def main():
             result = mixer.calibrate()
             code1, code2 = result["code1"], result["code2"]
             figures.update({f"code_{name}": value for name, value in result.items() if name.startswith(("direct", "swapped"))})
-            figures["iip2_uncal_model_dbm"] = mixer.iip2_dbm(MID, TONE_AMPLITUDE)
-            figures["iip2_cal_dbm"] = mixer.iip2_dbm(code1, TONE_AMPLITUDE)
+            figures["iip2_uncal_model_dbm"] = mixer.iip2_dbm(MID, MID)
+            figures["iip2_cal_dbm"] = mixer.iip2_dbm(code1, code2)
             figures["offset_model_mv"] = 1e3 * mixer.offset(code1, code2)
         figures["lo_dc1"] = code1
         figures["lo_dc2"] = code2
@@ -276,6 +294,8 @@ def main():
         figures.update(measured)
         if arguments.codes:
             figures["iip2_delta_db"] = abs(figures["iip2_model_dbm"] - figures["iip2_tr_dbm"])
+        else:
+            figures["iip2_cal_delta_db"] = abs(figures["iip2_cal_dbm"] - figures["iip2_tr_dbm"])
     except (SimulationError, MeasurementError, KeyError, ZeroDivisionError) as error:
         print(f"calibration: {error}", file=sys.stderr)
         return 1

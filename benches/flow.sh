@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# mixer_cal through the stock flow on ihp-sg13g2: worst slack at the slow and fast corners and layout violations
+# mixer_control through the stock flow on ihp-sg13g2: worst slack at the slow and fast corners and layout violations
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -26,7 +26,7 @@ if [[ -z ${HOME:-} || ! -d ${HOME:-} || ! -w ${HOME:-} ]]; then
 fi
 
 flow=(make -f "$FLOW_HOME/Makefile" "DESIGN_CONFIG=$root/flow/config.mk" "WORK_HOME=$build")
-reports=$build/reports/ihp-sg13g2/mixer_cal/base
+reports=$build/reports/ihp-sg13g2/mixer_control/base
 
 # Flow
 start=$(date +%s)

@@ -13,10 +13,12 @@ from concurrent.futures import ProcessPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from analysis.waveform import MeasurementError  # noqa: E402
-from benches.calibration import transistor_figures  # noqa: E402
+from benches.calibration import extract_parameters, transistor_figures  # noqa: E402
 from benches.mixer_deck import SimulationError  # noqa: E402
+from model.mixer_model import Mixer  # noqa: E402
 
-COLUMNS = ["code1", "code2", "offset_mv", "imd2_re_uv", "imd2_im_uv", "iip2_tr_dbm", "product_2f1_dbc"]
+COLUMNS = ["code1", "code2", "offset_mv", "imd2_re_uv", "imd2_im_uv", "iip2_tr_dbm", "product_2f1_dbc",
+           "model_offset_mv", "model_imd2_uv", "model_iip2_dbm"]
 
 
 def codes(text):
@@ -40,6 +42,14 @@ def point(folder, code1, code2):
     }
 
 
+def with_model(row, mixer):
+    """The model's offset, IMD2 magnitude and IIP2 beside a transistor point."""
+    code1, code2 = row["code1"], row["code2"]
+    return dict(row, model_offset_mv=1e3 * mixer.offset(code1, code2),
+                model_imd2_uv=1e6 * abs(mixer.imd2(code1, code2)),
+                model_iip2_dbm=mixer.iip2_dbm(code1, code2))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--code1", type=codes, default=codes("36,39,42,45,48,51"))
@@ -50,10 +60,14 @@ def main():
     os.makedirs(folder, exist_ok=True)
 
     grid = [(code1, code2) for code2 in arguments.code2 for code1 in arguments.code1]
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
         with ProcessPoolExecutor(max_workers=arguments.workers) as pool:
+            model_run = pool.submit(extract_parameters, folder, vdd)
             rows = list(pool.map(point, [folder] * len(grid), *zip(*grid)))
-    except (SimulationError, MeasurementError) as error:
+            mixer = Mixer(model_run.result()[0])
+        rows = [with_model(row, mixer) for row in rows]
+    except (SimulationError, MeasurementError, KeyError) as error:
         print(f"imd2 sweep: {error}", file=sys.stderr)
         return 1
 

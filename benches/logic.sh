@@ -16,8 +16,9 @@ done
 [[ -r $cases ]] || { echo "logic: $cases not readable" >&2; exit 1; }
 
 # Compile
-iverilog -g2012 -Wall -Wno-timescale -o bench.vvp "$root/tb/mixer_cal_tb.sv" "$root/rtl/mixer_cal.sv"
-iverilog -g2012 -Wall -Wno-timescale -o reset.vvp "$root/tb/mixer_cal_reset_tb.sv" "$root/rtl/mixer_cal.sv"
+rtl=("$root/rtl/mixer_control.sv" "$root/rtl/mixer_cal.sv" "$root/rtl/lo_select.sv")
+iverilog -g2012 -Wall -Wno-timescale -o bench.vvp "$root/tb/mixer_cal_tb.sv" "${rtl[@]}"
+iverilog -g2012 -Wall -Wno-timescale -o reset.vvp "$root/tb/mixer_cal_reset_tb.sv" "${rtl[@]}"
 
 # Run
 vvp -n bench.vvp "+cases=$cases" > bench.log 2>&1 || { cat bench.log; echo "logic: bench run failed" >&2; exit 1; }

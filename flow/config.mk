@@ -1,12 +1,14 @@
-# mixer_cal through the stock flow on ihp-sg13g2
+# mixer_control through the stock flow on ihp-sg13g2
 
 MIXER_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 
-export DESIGN_NAME     = mixer_cal
-export DESIGN_NICKNAME = mixer_cal
+export DESIGN_NAME     = mixer_control
+export DESIGN_NICKNAME = mixer_control
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES      = $(MIXER_ROOT)/rtl/mixer_cal.sv
+export VERILOG_FILES      = $(MIXER_ROOT)/rtl/mixer_control.sv \
+                            $(MIXER_ROOT)/rtl/mixer_cal.sv \
+                            $(MIXER_ROOT)/rtl/lo_select.sv
 export SDC_FILE           = $(MIXER_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

@@ -1,6 +1,6 @@
-# mixer_cal timing, 20 MHz system clock
+# mixer_control timing, 20 MHz system clock
 
-current_design mixer_cal
+current_design mixer_control
 
 set clock_period 50.0
 create_clock -name clk -period $clock_period [get_ports clk]

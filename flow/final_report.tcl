@@ -1,4 +1,4 @@
-# Slack at each corner and layout checks of the routed mixer_cal
+# Slack at each corner and layout checks of the routed mixer_control
 
 define_corners slow fast
 read_liberty -corner slow $::env(SLOW_LIB_FILES)

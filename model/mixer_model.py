@@ -21,13 +21,15 @@ class Parameters:
     dac2: list             # LO_DC2 DAC output against code (V)
     r_p: float             # R_LP with everything on OUTP, low frequency (ohm)
     r_m: float
-    z_p: complex           # the same at the IMD2 frequency
-    z_m: complex
     phase2: dict           # LO_DC2 code -> (V(OUTP), V(OUTM)), RF_EN low
-    phase1: dict           # (LO_DC1, LO_DC2) -> (V(OUTP), V(OUTM)), RF_EN high, at (24, 32), (40, 32), (24, 40)
-    k2: float              # second-order coefficient of M_P, i = gm v + k2 v^2 (A/V^2)
+    phase1: dict           # (LO_DC1, LO_DC2) -> (V(OUTP), V(OUTM)), RF_EN high, at (36, 32), (52, 32), (36, 52)
+    k2: complex            # M_P's second-order coefficient at the tones, i(f2 - f1) = k2 conj(a1) a2 (A/V^2)
     gain: float            # conversion gain at IF 10 MHz, RF pin to differential output
-    gate_ratio: tuple      # |v(gate)/v(RF pin)| at f1 and f2
+    tone: float            # amplitude of each tone at the RF pin in the parameter run (V)
+    gates: tuple           # a1, a2: M_P's gate voltage at f1 and f2 (V)
+    rf_currents: tuple     # i1, i2: RF current at DP at f1 and f2 that the IF outputs of the tones imply (A)
+    transfer: dict         # (LO_DC1, LO_DC2) -> DP to V(OUTP) - V(OUTM) at f2 - f1 (ohm), at the phase-1 points
+    switching: complex     # the switches' own f2 - f1 output per conj(I1) I2 of RF current into DP (V/A^2)
     thresholds: dict = field(default_factory=dict)   # (rf_en, swap) -> comparator threshold (V)
 
 
@@ -89,15 +91,10 @@ class Mixer:
         return line(self.eta_m1_points, self.p.dac1[code])
 
     # offset terms
-    def term1(self, code1, load_p=None, load_m=None):
-        """eta_P1 Z_LP - eta_M1 Z_LM, the factor that carries I_P and its IMD2.
-
-        Without loads given it is the low-frequency term of the offset.
-        """
-        load_p = self.p.r_p if load_p is None else load_p
-        load_m = self.p.r_m if load_m is None else load_m
+    def term1(self, code1):
+        """eta_P1 R_LP - eta_M1 R_LM, the factor that carries I_P into the offset."""
         eta_m1 = self.eta_m1(code1)
-        return (1.0 - eta_m1) * load_p - eta_m1 * load_m
+        return (1.0 - eta_m1) * self.p.r_p - eta_m1 * self.p.r_m
 
     def term2(self, code2):
         """eta_M2 R_LP - eta_P2 R_LM, the factor that carries I_M."""
@@ -110,15 +107,37 @@ class Mixer:
         return -self.term2(code2) * self.i_m
 
     # second-order intercept
-    def iip2_dbm(self, code1, input_amplitude):
-        a1 = input_amplitude * self.p.gate_ratio[0]
-        a2 = input_amplitude * self.p.gate_ratio[1]
-        imd2 = abs(self.term1(code1, self.p.z_p, self.p.z_m)) * abs(self.p.k2) * a1 * a2
-        fundamental = self.p.gain * input_amplitude
-        power_dbm = 10.0 * math.log10(input_amplitude ** 2 / 100.0 / 1e-3)
+    def transfer(self, code1, code2):
+        """Small-signal DP to output transimpedance at f2 - f1, planar in the two DAC voltages.
+
+        It takes the place of term 1 at the IMD2 frequency. The switches split a small current
+        at DP by their transconductances, not by their large-signal currents, and pair 2 and the
+        output levels shift that split, so it is measured rather than taken from the duty cycles.
+        """
+        p = self.p
+        base = p.transfer[(LOW, MID)]
+        along1 = (p.dac1[code1] - p.dac1[LOW]) / (p.dac1[HIGH] - p.dac1[LOW])
+        along2 = (p.dac2[code2] - p.dac2[MID]) / (p.dac2[HIGH] - p.dac2[MID])
+        return (base + along1 * (p.transfer[(HIGH, MID)] - base)
+                + along2 * (p.transfer[(LOW, HIGH)] - base))
+
+    def imd2(self, code1, code2):
+        """V(OUTP) - V(OUTM) at f2 - f1 for the tones of the parameter run.
+
+        M_P's own product enters DP and the switches carry it out through Z_DP, and the
+        switches add a product of their own from the RF current that they steer.
+        """
+        p = self.p
+        (a1, a2), (i1, i2) = p.gates, p.rf_currents
+        return p.switching * i1.conjugate() * i2 - p.k2 * a1.conjugate() * a2 * self.transfer(code1, code2)
+
+    def iip2_dbm(self, code1, code2):
+        """IIP2 referred to the tone's power at the RF pin in 50 ohm."""
+        imd2 = abs(self.imd2(code1, code2))
         if imd2 == 0:
             return math.inf
-        return power_dbm + 20.0 * math.log10(fundamental / imd2)
+        power_dbm = 10.0 * math.log10(self.p.tone ** 2 / 100.0 / 1e-3)
+        return power_dbm + 20.0 * math.log10(self.p.gain * self.p.tone / imd2)
 
     # the calibration state machine's searches
     def positive(self, value, rf_en, swap):

@@ -1,36 +1,48 @@
 """Model parameters from a run folder of the calibration bench's static and parameter decks."""
 
+import cmath
+import math
 import os
 
 from analysis.logs import SimulationError, echoed
-from analysis.tones import F1, IF1
-from analysis.waveform import mean, phasor, read_wrdata
+from analysis.metrics import split_imd2
+from analysis.tones import F1, F2, IF1, LO
+from analysis.waveform import mean, phasor, phasor_on_tail, read_wrdata
 from model.mixer_model import CODES, HIGH, LOW, MID, Parameters
 
 NS = 1e-9
 
 # parameter transient: (start, code1, code2, rf_en, window) in ns
+# A 20 MHz test current goes into DP through the three phase-1 states, whose windows hold one
+# period of it, and stops at a zero crossing as the tones start. In the switching state the RF
+# port is quiet and two RF test currents go into DP instead, the second one inverted halfway.
 STATES = {
-    "phase1_low": (0, LOW, MID, 1, (40, 80)),
-    "phase1_pair2": (80, LOW, HIGH, 1, (120, 160)),
-    "phase1_high": (160, HIGH, MID, 1, (200, 240)),
-    "tones": (240, MID, MID, 1, (280, 380)),
-    "phase2_low": (380, MID, LOW, 0, (420, 440)),
-    "phase2_high": (440, MID, HIGH, 0, (480, 500)),
+    "phase1_low": (0, LOW, MID, 1, (40, 90)),
+    "phase1_pair2": (90, LOW, HIGH, 1, (130, 180)),
+    "phase1_high": (180, HIGH, MID, 1, (220, 270)),
+    "tones": (270, MID, MID, 1, (315, 415)),
+    "switching": (415, MID, MID, 1, (455, 555)),
+    "phase2_low": (685, MID, LOW, 0, (725, 745)),
+    "phase2_high": (745, MID, HIGH, 0, (785, 805)),
 }
-PARAMETER_END = 500
-TONE_START = 240
+PARAMETER_END = 805
+TONE_START = 275
+TONE_END = 415
+INJECTION = 50e-6          # amplitude of the 20 MHz current into DP (A)
+INJECTION_END = 275
+INJECTED = ("phase1_low", "phase1_pair2", "phase1_high")
+RF_INJECTION = 300e-6      # amplitude of each RF current into DP, near M_P's own (A)
+SWITCHING_FLIP = 555
+SWITCHING_INVERTED = (585, 685)
+COPY_LEAD = 20             # the replayed copy of M_P starts this long before the tones window (ns)
 
 # values after the key on each line that the static deck echoes
 WIDTHS = {
     "dac": 5,
-    "mirror_low": 3,
-    "mirror_mid": 3,
-    "mirror_high": 3,
+    "mirror_mid": 1,
     "phase2": 1,
-    "loadp": 4,
-    "loadm": 4,
-    "gate": 2,
+    "loadp": 1,
+    "loadm": 1,
 }
 
 
@@ -58,33 +70,60 @@ def read_parameters(folder, vdd):
     dac = {int(row[0]): row[1:] for row in lines(log, "dac")}
     if sorted(dac) != list(range(CODES)):
         raise SimulationError("DAC sweep is incomplete")
-    gm_low, gate_low, _ = lines(log, "mirror_low")[0]
-    gm_high, gate_high, _ = lines(log, "mirror_high")[0]
-    _, _, i_m_phase1 = lines(log, "mirror_mid")[0]
+    i_m_phase1 = lines(log, "mirror_mid")[0][0]
     i_m_phase2 = lines(log, "phase2")[0][0]
     load_p = lines(log, "loadp")[0]
     load_m = lines(log, "loadm")[0]
-    gate_ratio = tuple(lines(log, "gate")[0])
 
-    # output levels and gain from the parameter transient
-    time, outp, outm, rf = read_wrdata(os.path.join(folder, "parameters.txt"), ["v(outp)", "v(outm)", "v(rf)"])
+    # output levels from the parameter transient
+    time, outp, outm, rf, gate = read_wrdata(os.path.join(folder, "parameters.txt"),
+                                             ["v(outp)", "v(outm)", "v(rf)", "v(xmix.xcore.grf)"])
+    output = outp - outm
     levels = {name: (mean(time, outp, *window(state[4])), mean(time, outm, *window(state[4])))
               for name, state in STATES.items()}
+
+    # DP to the differential output at f2 - f1; the test current is INJECTION sin(2 pi f t)
+    transfer = {}
+    for name in INJECTED:
+        _, code1, code2, _, span = STATES[name]
+        response = phasor_on_tail(time, output, F2 - F1, *window(span))
+        transfer[(code1, code2)] = response / (-1j * INJECTION)
+
+    # M_P at the tones: gate voltages and its own f2 - f1 current
     span = window(STATES["tones"][4])
-    gain = abs(phasor(time, outp - outm, IF1, *span)) / abs(phasor(time, rf, F1, *span))
+    tone = abs(phasor(time, rf, F1, *span))
+    gain = abs(phasor(time, output, IF1, *span)) / tone
+    gates = tuple(phasor(time, gate, frequency, *span) for frequency in (F1, F2))
+    copy_time, drain = read_wrdata(os.path.join(folder, "copy.txt"), ["drain"])
+    copy_time = copy_time + span[0] - COPY_LEAD * NS
+    k2 = phasor(copy_time, drain, F2 - F1, *span) / (gates[0].conjugate() * gates[1])
+
+    # RF currents into DP with the RF port quiet, tone 2 inverted in the second window: the
+    # switches' own f2 - f1 product, and the RF current at DP that the tones' IF outputs imply
+    start = STATES["switching"][0] * NS
+    first = window(STATES["switching"][4])
+    injected = [-1j * RF_INJECTION * cmath.exp(-2j * math.pi * frequency * start) for frequency in (F1, F2)]
+    product, _ = split_imd2(phasor(time, output, F2 - F1, *first),
+                            phasor(time, output, F2 - F1, *window(SWITCHING_INVERTED)))
+    switching = product / (injected[0].conjugate() * injected[1])
+    rf_currents = tuple(current * phasor(time, output, frequency - LO, *span) / phasor(time, output, frequency - LO, *first)
+                        for current, frequency in zip(injected, (F1, F2)))
 
     parameters = Parameters(
         vdd=vdd,
         dac1=[dac[code][0] for code in range(CODES)],
         dac2=[dac[code][1] for code in range(CODES)],
         r_p=load_p[0], r_m=load_m[0],
-        z_p=complex(load_p[2], load_p[3]), z_m=complex(load_m[2], load_m[3]),
         phase2={LOW: levels["phase2_low"], HIGH: levels["phase2_high"]},
         phase1={(LOW, MID): levels["phase1_low"], (HIGH, MID): levels["phase1_high"],
                 (LOW, HIGH): levels["phase1_pair2"]},
-        k2=0.5 * (gm_high - gm_low) / (gate_high - gate_low),
+        k2=k2,
         gain=gain,
-        gate_ratio=gate_ratio,
+        tone=tone,
+        gates=gates,
+        rf_currents=rf_currents,
+        transfer=transfer,
+        switching=switching,
     )
     extras = {
         "i_m_shift_pct": 100.0 * (i_m_phase1 / i_m_phase2 - 1.0),

@@ -14,7 +14,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from analysis.logs import SimulationError  # noqa: E402
-from analysis.tones import TONE_AMPLITUDE  # noqa: E402
 from analysis.waveform import MeasurementError  # noqa: E402
 from model.mixer_model import Mixer  # noqa: E402
 from model.parameter_runs import read_parameters  # noqa: E402
@@ -42,7 +41,7 @@ def records(folder):
             "comparator_offset_mv": offset,
             "lo_dc1": result["code1"], "lo_dc2": result["code2"],
             "offset_mv": round(1e3 * mixer.offset(result["code1"], result["code2"]), 4),
-            "iip2_dbm": round(mixer.iip2_dbm(result["code1"], TONE_AMPLITUDE), 3),
+            "iip2_dbm": round(mixer.iip2_dbm(result["code1"], result["code2"]), 3),
         })
     return rows
 

@@ -1,4 +1,4 @@
-// mixer_cal and the DACs' select decoders for ngspice's d_cosim
+// mixer_control for ngspice's d_cosim
 // The flags and the select lines leave on two output vectors, because the d_cosim shim reads each
 // vector as one 32-bit word and folds any bit above 31 onto the low bits. Verilator lists the narrower
 // port first, and d_cosim takes the bits of a vector most significant first, so the instance line
@@ -11,33 +11,20 @@ module mixer_cal_cosim (
     output logic [31:0] selects
 );
 
-    logic [5:0] lo_dc1;
-    logic [5:0] lo_dc2;
-
-    mixer_cal calibration (
+    mixer_control control (
         .clk    (inputs[3]),
         .rst_n  (inputs[2]),
         .cal_en (inputs[1]),
         .cmp    (inputs[0]),
-        .lo_dc1 (lo_dc1),
-        .lo_dc2 (lo_dc2),
         .rf_en  (flags[4]),
         .swap   (flags[3]),
         .cmp_en (flags[2]),
         .busy   (flags[1]),
-        .done   (flags[0])
-    );
-
-    lo_select select1 (
-        .code     (lo_dc1),
-        .coarse_n (selects[31:24]),
-        .fine_n   (selects[23:16])
-    );
-
-    lo_select select2 (
-        .code     (lo_dc2),
-        .coarse_n (selects[15:8]),
-        .fine_n   (selects[7:0])
+        .done   (flags[0]),
+        .LO1_CN (selects[31:24]),
+        .LO1_FN (selects[23:16]),
+        .LO2_CN (selects[15:8]),
+        .LO2_FN (selects[7:0])
     );
 
 endmodule

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Builds mixer_cal and its select decoders into a d_cosim library for ngspice (build/cosim/mixer_cal_cosim.so)
+# Builds mixer_control into a d_cosim library for ngspice (build/cosim/mixer_cal_cosim.so)
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -19,7 +19,7 @@ ln -sf "$root/rtl/mixer_cal_cosim.sv" mixer_cal_cosim.v
 
 # ngspice exits 0 even when vlnggen stops, so the library itself is the proof.
 ngspice vlnggen -- -sv --top-module mixer_cal_cosim -Wall \
-    mixer_cal_cosim.v "$root/rtl/mixer_cal.sv" "$root/rtl/lo_select.sv" > build.log 2>&1 || true
+    mixer_cal_cosim.v "$root/rtl/mixer_control.sv" "$root/rtl/mixer_cal.sv" "$root/rtl/lo_select.sv" > build.log 2>&1 || true
 if [[ ! -s $library ]]; then
     cat build.log >&2
     echo "cosim: vlnggen did not build $library" >&2

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Slack and violation figures of the routed mixer_cal, read from the flow's reports."""
+"""Slack and violation figures of the routed mixer_control, read from the flow's reports."""
 
 import argparse
 import math

@@ -1,4 +1,4 @@
-// Reset test of mixer_cal: unknown output bits with reset asserted at time 0 and after its release
+// Reset test of mixer_control: unknown output bits with reset asserted at time 0 and after its release
 `timescale 1ns / 1ps
 
 module mixer_cal_reset_tb;
@@ -9,28 +9,30 @@ module mixer_cal_reset_tb;
     logic        rst_n;
     logic        cal_en = 1'b0;
     logic        cmp = 1'b0;
-    logic [16:0] outputs;
+    logic [36:0] outputs;
     int          unknowns = 0;
 
-    mixer_cal dut (
+    mixer_control dut (
         .clk    (clk),
         .rst_n  (rst_n),
         .cal_en (cal_en),
         .cmp    (cmp),
-        .lo_dc1 (outputs[16:11]),
-        .lo_dc2 (outputs[10:5]),
-        .rf_en  (outputs[4]),
-        .swap   (outputs[3]),
-        .cmp_en (outputs[2]),
-        .busy   (outputs[1]),
-        .done   (outputs[0])
+        .rf_en  (outputs[36]),
+        .swap   (outputs[35]),
+        .cmp_en (outputs[34]),
+        .busy   (outputs[33]),
+        .done   (outputs[32]),
+        .LO1_CN (outputs[31:24]),
+        .LO1_FN (outputs[23:16]),
+        .LO2_CN (outputs[15:8]),
+        .LO2_FN (outputs[7:0])
     );
 
     always #(CLOCK_PERIOD / 2.0) clk = ~clk;
 
-    function automatic int count_unknown(input logic [16:0] value);
+    function automatic int count_unknown(input logic [36:0] value);
         int count = 0;
-        for (int i = 0; i < 17; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
+        for (int i = 0; i < 37; i++) if (value[i] !== 1'b0 && value[i] !== 1'b1) count++;
         return count;
     endfunction
 

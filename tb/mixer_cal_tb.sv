@@ -1,4 +1,4 @@
-// Self-checking testbench of mixer_cal around a linear model of the mixer and its comparator
+// Self-checking testbench of mixer_control around a linear model of the mixer, its DACs and its comparator
 `timescale 1ns / 1ps
 
 module mixer_cal_tb;
@@ -12,29 +12,63 @@ module mixer_cal_tb;
     logic       rst_n = 1'b0;
     logic       cal_en = 1'b0;
     logic       cmp = 1'b0;
-    logic [5:0] lo_dc1;
-    logic [5:0] lo_dc2;
     logic       rf_en;
     logic       swap;
     logic       cmp_en;
     logic       busy;
     logic       done;
+    logic [7:0] LO1_CN;
+    logic [7:0] LO1_FN;
+    logic [7:0] LO2_CN;
+    logic [7:0] LO2_FN;
 
-    mixer_cal dut (
+    mixer_control dut (
         .clk    (clk),
         .rst_n  (rst_n),
         .cal_en (cal_en),
         .cmp    (cmp),
-        .lo_dc1 (lo_dc1),
-        .lo_dc2 (lo_dc2),
         .rf_en  (rf_en),
         .swap   (swap),
         .cmp_en (cmp_en),
         .busy   (busy),
-        .done   (done)
+        .done   (done),
+        .LO1_CN (LO1_CN),
+        .LO1_FN (LO1_FN),
+        .LO2_CN (LO2_CN),
+        .LO2_FN (LO2_FN)
     );
 
     always #(CLOCK_PERIOD / 2.0) clk = ~clk;
+
+    // DAC codes
+    // We read each code from the selects as the DAC does, unknown unless each group has exactly one line low.
+    function automatic int low_line(input logic [7:0] lines_n);
+        int found;
+        found = -1;
+        for (int i = 0; i < 8; i++) begin
+            if (lines_n[i] !== 1'b0 && lines_n[i] !== 1'b1) return -1;
+            if (lines_n[i] === 1'b0) begin
+                if (found >= 0) return -1;
+                found = i;
+            end
+        end
+        return found;
+    endfunction
+
+    function automatic logic [5:0] dac_code(input logic [7:0] coarse_n, input logic [7:0] fine_n);
+        int coarse;
+        int fine;
+        coarse = low_line(coarse_n);
+        fine   = low_line(fine_n);
+        if (coarse < 0 || fine < 0) return 6'bx;
+        return 6'(8 * coarse + fine);
+    endfunction
+
+    logic [5:0] lo_dc1;
+    logic [5:0] lo_dc2;
+
+    always @* lo_dc1 = dac_code(LO1_CN, LO1_FN);
+    always @* lo_dc2 = dac_code(LO2_CN, LO2_FN);
 
     // Plant, in uV
     real off2_uv;
@@ -96,14 +130,20 @@ module mixer_cal_tb;
     always @(posedge busy) busy_rises++;
     always @(posedge done) done_time = $realtime;
 
-    // Flags agree at every cycle
+    // Flags agree and the selects are one-hot at every cycle
     int flag_misses = 0;
+    int select_misses = 0;
 
     always @(posedge clk) begin
         #1;
         if (rst_n === 1'b1 && (cmp_en !== busy || (busy === 1'b1 && done !== 1'b0))) begin
             flag_misses++;
             if (flag_misses <= 5) $display("MISS  busy %b cmp_en %b done %b (at %0.1f ns)", busy, cmp_en, done, $realtime);
+        end
+        if ((^{lo_dc1, lo_dc2}) === 1'bx) begin
+            select_misses++;
+            if (select_misses <= 5)
+                $display("MISS  selects %b %b %b %b not one-hot (at %0.1f ns)", LO1_CN, LO1_FN, LO2_CN, LO2_FN, $realtime);
         end
     end
 
@@ -200,18 +240,40 @@ module mixer_cal_tb;
     endtask
 
     // Outputs must not move for a while
+    wire [36:0] outputs = {rf_en, swap, cmp_en, busy, done, LO1_CN, LO1_FN, LO2_CN, LO2_FN};
+
     task automatic check_hold(input string name, input int cycles);
-        logic [16:0] snapshot;
-        snapshot = {lo_dc1, lo_dc2, rf_en, swap, cmp_en, busy, done};
+        logic [36:0] snapshot;
+        snapshot = outputs;
         repeat (cycles) begin
             @(posedge clk);
             #1;
-            if ({lo_dc1, lo_dc2, rf_en, swap, cmp_en, busy, done} !== snapshot) begin
-                check(1'b0, $sformatf("%s: outputs moved from %h to %h", name, snapshot,
-                                      {lo_dc1, lo_dc2, rf_en, swap, cmp_en, busy, done}));
+            if (outputs !== snapshot) begin
+                check(1'b0, $sformatf("%s: outputs moved from %h to %h", name, snapshot, outputs));
                 break;
             end
         end
+    endtask
+
+    // Selects at every code of both DACs
+    // We write the code registers inside the top between two clock edges with reset held, so they reload 32 at
+    // the next edge. The other DAC takes the mirrored code, which shows a decoder fed from the wrong code.
+    task automatic check_selects();
+        int misses;
+        misses = 0;
+        @(posedge clk);
+        for (int code = 0; code < 64; code++) begin
+            #0.5;
+            dut.calibration.lo_dc1 = 6'(code);
+            dut.calibration.lo_dc2 = 6'(63 - code);
+            #0.1;
+            if (lo_dc1 !== 6'(code) || lo_dc2 !== 6'(63 - code)) begin
+                misses++;
+                check(1'b0, $sformatf("codes %0d and %0d give selects %b %b, %b %b", code, 63 - code,
+                                      LO1_CN, LO1_FN, LO2_CN, LO2_FN));
+            end
+        end
+        $display("%-5s selects at the 64 codes of both DACs", misses == 0 ? "pass" : "MISS");
     endtask
 
     // Plant cases from the file
@@ -353,6 +415,9 @@ module mixer_cal_tb;
         set_plant(0, 1250, 0, 1250, 0);
         #(2.3 * CLOCK_PERIOD);
         check_reset_state("in reset");
+        check_selects();
+        @(posedge clk);
+        #1 check_reset_state("in reset after the select sweep");
         rst_n = 1'b1;
         repeat (3) @(posedge clk);
         check_reset_state("after reset");
@@ -364,7 +429,7 @@ module mixer_cal_tb;
         end
         run_sequences();
 
-        failures += flag_misses;
+        failures += flag_misses + select_misses;
         $display("cases = %0d", cases_run);
         $display("failures = %0d", failures);
         $display("cal_time_us = %0.3f", longest_us);

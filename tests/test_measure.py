@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from analysis import metrics
-from analysis.waveform import MeasurementError, mean, phasor, read_wrdata
+from analysis.waveform import MeasurementError, mean, phasor, phasor_on_tail, read_wrdata
 
 
 def write_waves(path, time, columns):
@@ -34,6 +34,22 @@ def test_phasor_of_known_tones(tones):
     assert abs(first - 0.3 * cmath.exp(0.5j)) < 1e-6
     assert abs(second - (-0.1)) < 1e-6
     assert mean(time, out, 100e-9, 200e-9) == pytest.approx(0.02, abs=1e-9)
+
+
+def test_phasor_on_tail_ignores_settling_tail():
+    time = np.arange(0, 100e-9, 5e-12)
+    tone = 2e-4 * np.cos(2 * math.pi * 20e6 * time - 1.2)
+    tail = 3e-3 * np.exp(-time / 11e-9) + 1e-3 * np.exp(-time / 30e-9)
+    plain = phasor(time, tone + tail, 20e6, 40e-9, 90e-9)
+    fitted = phasor_on_tail(time, tone + tail, 20e6, 40e-9, 90e-9)
+    assert abs(fitted - 2e-4 * cmath.exp(-1.2j)) < 2e-6
+    assert abs(plain - 2e-4 * cmath.exp(-1.2j)) > 1e-5
+
+
+def test_phasor_on_tail_needs_whole_periods(tones):
+    time, out = read_wrdata(tones, ["v(out)"])
+    with pytest.raises(MeasurementError):
+        phasor_on_tail(time, out, 20e6, 100e-9, 140e-9)
 
 
 def test_phasor_needs_whole_periods(tones):

@@ -27,6 +27,24 @@ def truth_offset(code1, code2, skew1, skew2, rf_en=True, kappa=1.0):
     return -kappa * term2 * I_M - term1 * I_P
 
 
+# DP to output at f2 - f1: planar in the DAC voltages, with unequal complex slopes
+TRANSFER_BASE = complex(6.0, -2.0)
+TRANSFER_SLOPE1 = complex(-300.0, 40.0)     # ohm per volt of LO_DC1's DAC
+TRANSFER_SLOPE2 = complex(90.0, -25.0)      # ohm per volt of LO_DC2's DAC
+
+
+# M_P and the switches at the tones
+K2 = complex(0.07, 0.01)
+TONE = 14.5e-3
+GATES = (complex(0.012, -0.004), complex(0.011, -0.005))
+RF_CURRENTS = (complex(1.3e-4, 2.7e-4), complex(-1.35e-4, -2.65e-4))
+SWITCHING = complex(600.0, -300.0)
+
+
+def truth_transfer(code1, code2):
+    return TRANSFER_BASE + TRANSFER_SLOPE1 * (DAC[code1] - DAC[LOW]) + TRANSFER_SLOPE2 * (DAC[code2] - DAC[MID])
+
+
 def parameters(skew1=0.004, skew2=-0.003, thresholds=None, kappa=1.0):
     """Output levels of a mixer whose pair 2 moves the output kappa times less with pair 1 on."""
     phase2 = {}
@@ -43,9 +61,9 @@ def parameters(skew1=0.004, skew2=-0.003, thresholds=None, kappa=1.0):
         differential = -((1 - pair2) * R_P - pair2 * R_M) * I_M * (kappa - 1.0)
         phase1[(code1, code2)] = (outp + differential / 2, outm - differential / 2)
     return Parameters(vdd=VDD, dac1=DAC, dac2=DAC, r_p=R_P, r_m=R_M,
-                      z_p=complex(R_P, 0), z_m=complex(R_M, 0),
-                      phase2=phase2, phase1=phase1, k2=0.09, gain=3.5,
-                      gate_ratio=(0.9, 0.9), thresholds=thresholds or {})
+                      phase2=phase2, phase1=phase1, k2=K2, gain=3.5, tone=TONE, gates=GATES, rf_currents=RF_CURRENTS,
+                      switching=SWITCHING, thresholds=thresholds or {},
+                      transfer={codes: truth_transfer(*codes) for codes in ((LOW, MID), (HIGH, MID), (LOW, HIGH))})
 
 
 def test_currents_and_duty_recovered():
@@ -100,17 +118,36 @@ def test_search_lands_next_to_null_with_comparator_offset(threshold):
         assert result["direct2"] < result["swapped2"]
 
 
+def test_transfer_between_the_points():
+    mixer = Mixer(parameters())
+    for code1, code2 in ((44, 40), (MID, MID), (HIGH, LOW), (LOW, HIGH)):
+        assert mixer.transfer(code1, code2) == pytest.approx(truth_transfer(code1, code2), abs=1e-9)
+
+
 def test_iip2_known_answer():
     mixer = Mixer(parameters())
-    amplitude = 17.78e-3
-    term = abs(mixer.term1(MID))
-    imd2 = term * 0.09 * (0.9 * amplitude) ** 2
-    expected = 10 * math.log10(amplitude ** 2 / 0.1) + 20 * math.log10(3.5 * amplitude / imd2)
-    assert mixer.iip2_dbm(MID, amplitude) == pytest.approx(expected, abs=1e-9)
-    assert mixer.iip2_dbm(MID, 2 * amplitude) == pytest.approx(expected, abs=1e-9)
-    doubled = parameters()
-    doubled.k2 = 0.18
-    assert Mixer(doubled).iip2_dbm(MID, amplitude) == pytest.approx(expected - 6.0206, abs=1e-3)
+    a1, a2 = GATES
+    i1, i2 = RF_CURRENTS
+    imd2 = SWITCHING * i1.conjugate() * i2 - K2 * a1.conjugate() * a2 * truth_transfer(MID, 40)
+    assert mixer.imd2(MID, 40) == pytest.approx(imd2, abs=1e-12)
+    expected = 10 * math.log10(TONE ** 2 / 0.1) + 20 * math.log10(3.5 * TONE / abs(imd2))
+    assert mixer.iip2_dbm(MID, 40) == pytest.approx(expected, abs=1e-9)
+    assert mixer.iip2_dbm(40, MID) != pytest.approx(expected, abs=0.1)
+
+
+def test_each_product_scales_on_its_own():
+    gm_only = parameters()
+    gm_only.switching = 0j
+    base = Mixer(gm_only).iip2_dbm(MID, 40)
+    gm_only.k2 = 2 * K2
+    assert Mixer(gm_only).iip2_dbm(MID, 40) == pytest.approx(base - 6.0206, abs=1e-3)
+
+    switches_only = parameters()
+    switches_only.k2 = 0j
+    base = Mixer(switches_only).iip2_dbm(MID, 40)
+    switches_only.rf_currents = tuple(2 * current for current in RF_CURRENTS)
+    assert Mixer(switches_only).iip2_dbm(MID, 40) == pytest.approx(base - 12.0412, abs=1e-3)
+    assert Mixer(switches_only).iip2_dbm(HIGH, LOW) == pytest.approx(base - 12.0412, abs=1e-3)
 
 
 def test_missing_parameter_point_fails():
@@ -118,3 +155,10 @@ def test_missing_parameter_point_fails():
     broken.phase1 = {key: value for key, value in broken.phase1.items() if key != (LOW, HIGH)}
     with pytest.raises(KeyError):
         Mixer(broken)
+
+
+def test_missing_transfer_point_fails():
+    broken = parameters()
+    del broken.transfer[(HIGH, MID)]
+    with pytest.raises(KeyError):
+        Mixer(broken).iip2_dbm(MID, MID)

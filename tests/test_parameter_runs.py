@@ -6,10 +6,11 @@ import numpy as np
 import pytest
 
 from analysis.logs import SimulationError, echoed
-from analysis.tones import F1, IF1
+from analysis.tones import F1, F2, IF1, LO
 from analysis.waveform import MeasurementError
 from model.mixer_model import HIGH, LOW, MID
-from model.parameter_runs import NS, PARAMETER_END, STATES, read_parameters
+from model.parameter_runs import (COPY_LEAD, INJECTION, NS, PARAMETER_END, RF_INJECTION, STATES, SWITCHING_INVERTED,
+                                  read_parameters)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STEP = 0.1e-9
@@ -20,10 +21,29 @@ LEVELS = {
     "phase1_pair2": (0.74, 0.71),
     "phase1_high": (0.76, 0.72),
     "tones": (0.75, 0.75),
+    "switching": (0.75, 0.75),
     "phase2_low": (0.98, 0.99),
     "phase2_high": (0.99, 0.97),
 }
 GAIN = 4.0
+
+# DP to output at f2 - f1 in each injected state (ohm), and a settling tail after each step
+TRANSFERS = {"phase1_low": complex(8, -3), "phase1_pair2": complex(5, 1), "phase1_high": complex(-7, 2)}
+TAIL = 2e-3
+
+# M_P at the tones, and the switches' own product per conj(I1) I2 of RF current into DP
+GATES = (complex(0.012, -0.004), complex(0.011, -0.005))
+IF_OUTPUTS = (complex(0.03, 0.02), complex(-0.01, 0.025))    # V(OUTP) - V(OUTM) at the two IFs, tones
+IF_TRANSFER = (complex(120.0, -60.0), complex(100.0, -70.0))  # the same per RF current into DP (ohm)
+K2 = complex(0.07, 0.01)
+SWITCHING = complex(600.0, -300.0)
+OTHER = complex(3e-6, 1e-6)         # a 20 MHz product that does not follow tone 2
+
+
+def tone(phasor_value, frequency, time):
+    return np.real(phasor_value * np.exp(2j * math.pi * frequency * time))
+
+
 RF_AMPLITUDE = 15e-3
 
 
@@ -33,13 +53,10 @@ def static_log():
     for code in range(64):
         lines.append(f"dac {code} {0.8 + 2e-3 * code:.6g} {0.7 + 3e-3 * code:.6g} 0.864 0.866")
     lines += [
-        "mirror_low 0.018 0.415 1.07e-3",
-        "mirror_mid 0.0185 0.416 1.1e-3",
-        "mirror_high 0.019 0.417 1.09e-3",
+        "mirror_mid 1.1e-3",
         "phase2 1e-3",
-        "loadp 510 -0.01 460 -170",
-        "loadm 490 -0.01 440 -160",
-        "gate 0.86 0.87",
+        "loadp 510",
+        "loadm 490",
         "bench done",
     ]
     return "\n".join(lines) + "\n"
@@ -55,14 +72,47 @@ def waveform():
         held = index >= int(round(state[0] * NS / STEP))
         outp[held], outm[held] = LEVELS[name]
     tones = ((index >= int(round(STATES["tones"][0] * NS / STEP)))
-             & (index < int(round(STATES["phase2_low"][0] * NS / STEP))))
+             & (index < int(round(STATES["switching"][0] * NS / STEP))))
+    for name, transfer in TRANSFERS.items():
+        start = STATES[name][0] * NS
+        held = (time >= start) & (time < start + 90 * NS)
+        response = tone(transfer * -1j * INJECTION, F2 - F1, time[held])
+        tail = TAIL * np.exp(-(time[held] - start) / 12e-9)
+        outp[held] += 0.5 * response + tail
+        outm[held] -= 0.5 * response
     rf[tones] = RF_AMPLITUDE * np.cos(2 * math.pi * F1 * time[tones])
     swing = 0.5 * GAIN * RF_AMPLITUDE * np.cos(2 * math.pi * IF1 * time[tones] + 0.7)
-    outp[tones] += swing
+    outp[tones] += swing + tone(IF_OUTPUTS[1], F2 - LO, time[tones])
     outm[tones] -= swing
-    rows = [" time v(outp) v(outm) v(rf)"]
-    rows += [f" {t:.12e} {p:.12e} {m:.12e} {r:.12e}" for t, p, m, r in zip(time, outp, outm, rf)]
-    return "\n".join(rows) + "\n"
+
+    # M_P's gate and drain current at the tones
+    gate = np.zeros_like(time)
+    drain = np.zeros_like(time)
+    at = time[tones]
+    for voltage, frequency in zip(GATES, (F1, F2)):
+        gate[tones] += tone(voltage, frequency, at)
+        drain[tones] += tone(0.015 * voltage, frequency, at)
+    drain[tones] += tone(K2 * GATES[0].conjugate() * GATES[1], F2 - F1, at)
+
+    # RF currents into DP, tone 2 inverted in the second window
+    start = STATES["switching"][0] * NS
+    currents = [-1j * RF_INJECTION * np.exp(-2j * math.pi * frequency * start) for frequency in (F1, F2)]
+    product = SWITCHING * currents[0].conjugate() * currents[1]
+    for span, sign in ((STATES["switching"][4], 1), (SWITCHING_INVERTED, -1)):
+        held = (time >= span[0] * NS - 1e-15) & (time < span[1] * NS)
+        outp[held] += tone(sign * product + OTHER, F2 - F1, time[held])
+        outp[held] += tone(IF_TRANSFER[0] * currents[0], F1 - LO, time[held])
+        outp[held] += tone(sign * IF_TRANSFER[1] * currents[1], F2 - LO, time[held])
+    rows = [" time v(outp) v(outm) v(rf) v(xmix.xcore.grf) v(xmix.xcore.dp)"]
+    rows += [f" {t:.12e} {p:.12e} {m:.12e} {r:.12e} {g:.12e} 0.3"
+             for t, p, m, r, g in zip(time, outp, outm, rf, gate)]
+
+    # the replayed copy of M_P starts COPY_LEAD before the tones window, at its own time zero
+    origin = STATES["tones"][4][0] * NS - COPY_LEAD * NS
+    replayed = (time >= origin - 1e-15) & (time <= STATES["tones"][4][1] * NS + 1e-15)
+    copy = [" time drain"]
+    copy += [f" {t - origin:.12e} {d:.12e}" for t, d in zip(time[replayed], drain[replayed])]
+    return "\n".join(rows) + "\n", "\n".join(copy) + "\n"
 
 
 @pytest.fixture(scope="module")
@@ -73,7 +123,8 @@ def parameters_text():
 @pytest.fixture
 def run_folder(tmp_path, parameters_text):
     (tmp_path / "static.log").write_text(static_log())
-    (tmp_path / "parameters.txt").write_text(parameters_text)
+    (tmp_path / "parameters.txt").write_text(parameters_text[0])
+    (tmp_path / "copy.txt").write_text(parameters_text[1])
     return tmp_path
 
 
@@ -93,16 +144,24 @@ def test_known_run_gives_known_parameters(run_folder):
     assert parameters.dac2[10] == pytest.approx(0.73, abs=1e-9)
     assert parameters.dac1[63] == pytest.approx(0.926, abs=1e-9)
     assert (parameters.r_p, parameters.r_m) == (510.0, 490.0)
-    assert parameters.z_p == complex(460, -170)
-    assert parameters.z_m == complex(440, -160)
-    assert parameters.phase1[(LOW, MID)] == pytest.approx(LEVELS["phase1_low"], abs=1e-9)
-    assert parameters.phase1[(HIGH, MID)] == pytest.approx(LEVELS["phase1_high"], abs=1e-9)
-    assert parameters.phase1[(LOW, HIGH)] == pytest.approx(LEVELS["phase1_pair2"], abs=1e-9)
+    for name, transfer in TRANSFERS.items():
+        codes = STATES[name][1:3]
+        assert abs(parameters.transfer[codes] - transfer) < 0.05, name
+    # the tails leave about 20 uV in the phase-1 windows
+    assert parameters.phase1[(LOW, MID)] == pytest.approx(LEVELS["phase1_low"], abs=1e-4)
+    assert parameters.phase1[(HIGH, MID)] == pytest.approx(LEVELS["phase1_high"], abs=1e-4)
+    assert parameters.phase1[(LOW, HIGH)] == pytest.approx(LEVELS["phase1_pair2"], abs=1e-4)
     assert parameters.phase2[LOW] == pytest.approx(LEVELS["phase2_low"], abs=1e-9)
     assert parameters.phase2[HIGH] == pytest.approx(LEVELS["phase2_high"], abs=1e-9)
-    assert parameters.k2 == pytest.approx(0.25, rel=1e-9)
+    assert parameters.k2 == pytest.approx(K2, rel=1e-6)
     assert parameters.gain == pytest.approx(GAIN, rel=1e-6)
-    assert parameters.gate_ratio == (0.86, 0.87)
+    assert parameters.tone == pytest.approx(RF_AMPLITUDE, rel=1e-6)
+    assert parameters.gates == pytest.approx(GATES, rel=1e-6)
+    # the first IF output holds GAIN * RF_AMPLITUDE at phase 0.7 besides nothing else
+    first = 0.5 * GAIN * RF_AMPLITUDE * np.exp(0.7j) * 2
+    expected = (first / IF_TRANSFER[0], IF_OUTPUTS[1] / IF_TRANSFER[1])
+    assert parameters.rf_currents == pytest.approx(expected, rel=1e-6)
+    assert parameters.switching == pytest.approx(SWITCHING, rel=1e-6)
     assert parameters.thresholds == {}
     assert extras["i_m_shift_pct"] == pytest.approx(10.0, rel=1e-9)
     assert extras["i_m_shift_abs_pct"] == pytest.approx(10.0, rel=1e-9)
@@ -111,7 +170,7 @@ def test_known_run_gives_known_parameters(run_folder):
 
 
 def test_current_shift_keeps_its_sign(run_folder):
-    edit_log(run_folder, "mirror_mid 0.0185 0.416 1.1e-3", "mirror_mid 0.0185 0.416 0.9e-3")
+    edit_log(run_folder, "mirror_mid 1.1e-3", "mirror_mid 0.9e-3")
     edit_log(run_folder, "loadp 510", "loadp 470")
     _, extras = read_parameters(str(run_folder), 1.2)
     assert extras["i_m_shift_pct"] == pytest.approx(-10.0, rel=1e-9)
@@ -130,7 +189,7 @@ def test_missing_files_fail(run_folder):
         read_parameters(str(run_folder), 1.2)
 
 
-@pytest.mark.parametrize("key", ["mirror_low", "mirror_mid", "mirror_high", "phase2", "loadp", "loadm", "gate"])
+@pytest.mark.parametrize("key", ["mirror_mid", "phase2", "loadp", "loadm"])
 def test_missing_echoed_key_fails(run_folder, key):
     text = (run_folder / "static.log").read_text()
     kept = [line for line in text.splitlines() if line.split()[0] != key]
@@ -146,8 +205,8 @@ def test_incomplete_dac_sweep_fails(run_folder):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("mirror_low 0.018 0.415", "mirror_low 0.018 0.41Note:5"),
-    ("loadp 510 -0.01 460 -170", "loadp 510 -0.01 460"),
+    ("mirror_mid 1.1e-3", "mirror_mid 1.1Note:e-3"),
+    ("loadp 510", "loadp 510 -0.01"),
     ("dac 24 ", "dac 24 0.5 "),
 ])
 def test_garbled_line_fails(run_folder, old, new):
@@ -203,3 +262,13 @@ def test_benches_share_the_error_and_schedule():
     from benches import calibration, mixer_deck
     assert mixer_deck.SimulationError is SimulationError
     assert calibration.STATES is STATES
+
+
+def test_missing_copy_current_fails(run_folder):
+    path = run_folder / "copy.txt"
+    path.write_text(path.read_text().replace("drain", "source", 1))
+    with pytest.raises(MeasurementError, match="drain"):
+        read_parameters(str(run_folder), 1.2)
+    path.unlink()
+    with pytest.raises(MeasurementError):
+        read_parameters(str(run_folder), 1.2)

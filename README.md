@@ -10,7 +10,7 @@ calibration always has work to do. The technique is the duty-cycle cancellation 
 Wireless Receivers" (translated title), Journal of the IEEK, 2006, Section III.
 
 ```
-   LOP/LOM (50 ohm)        lo_dac x2 (one-hot selects from mixer_cal)
+   LOP/LOM (50 ohm)        lo_dac x2 (one-hot selects from mixer_control)
         |                      | VOUT, VMID
    +----+---------+            |                 RF (50 ohm)   IREF 100 uA, RF_EN
    | lo_bias x2   |<-----------+                      |              |
@@ -19,8 +19,8 @@ Wireless Receivers" (translated title), Journal of the IEEK, 2006, Section III.
    +--------------+                             | quad, loads R // C      |        |
                                                 +-------------------------+   input_swap (swap, RC)
                                                                                      |
-   mixer_cal (SystemVerilog, 20 MHz): cal_en, cmp -> LO_DC1, LO_DC2,           comparator --> CMP_OUT
-   rf_en, swap, cmp_en, done
+   mixer_control (SystemVerilog, 20 MHz): mixer_cal and two select           comparator --> CMP_OUT
+   decoders; cal_en, cmp -> LO1/LO2 selects, rf_en, swap, cmp_en, done
 ```
 
 ## Results
@@ -105,7 +105,7 @@ corners), `mc` (calibration with five mismatch seeds at each corner), `noise`, `
 | input_swap | xschem | Four transmission gates and an inverter, then an RC low-pass on each side (7 ns at typ) |
 | comparator | xschem | StrongARM with NMOS inputs and an SR latch; OUT = 1 when INP is above INM |
 | mixer | SPICE | The cells wired together (`spice/mixer.spice`) |
-| mixer_cal | SystemVerilog | Calibration state machine (`rtl/mixer_cal.sv`) |
+| mixer_control | SystemVerilog | The logic block that drives the mixer (`rtl/mixer_control.sv`): mixer_cal, the calibration state machine (`rtl/mixer_cal.sv`), and one lo_select decoder for each DAC (`rtl/lo_select.sv`) |
 
 Each DAC drives the switch that feeds OUTM (M1 in pair 1, P2 in pair 2) and its VMID drives
 the other switch, so a higher code raises V(OUTP) - V(OUTM) in both searches and code 32 is
@@ -122,16 +122,49 @@ M_P's bias, and searches LO_DC1 the same way. The comparator's offset enters the
 swapped codes with opposite signs, so the average cancels it. Later levels of cal_en are
 ignored, and the codes and done hold until the next rising edge or reset.
 
+### Logic block
+
+mixer_control is the block that is routed and that drives the mixer's pins. Its select outputs
+are active low and one-hot in each group, as lo_dac expects.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| clk | input | 1 | System clock, 20 MHz |
+| rst_n | input | 1 | Asynchronous reset, active low |
+| cal_en | input | 1 | A rising edge starts a calibration (synchronised inside, later levels ignored) |
+| cmp | input | 1 | Comparator decision (CMP_OUT), 1 when its INP is above INM |
+| rf_en | output | 1 | RF_EN of the mixer, low during the LO_DC2 search so that M_P carries no current |
+| swap | output | 1 | SWAP of input_swap, high in the second half of each search |
+| cmp_en | output | 1 | High while the comparator is clocked, equal to busy (CMP_CLK is clk gated by it) |
+| busy | output | 1 | Calibration under way |
+| done | output | 1 | Codes stored, held until the next rising edge of cal_en or a reset |
+| LO1_CN | output | 8 | Coarse selects of the LO_DC1 DAC, LO1_CN[k] low when code bits 5:3 equal k |
+| LO1_FN | output | 8 | Fine selects of the LO_DC1 DAC, LO1_FN[k] low when code bits 2:0 equal k |
+| LO2_CN | output | 8 | Coarse selects of the LO_DC2 DAC, as LO1_CN |
+| LO2_FN | output | 8 | Fine selects of the LO_DC2 DAC, as LO1_FN |
+
+In reset, rf_en is high, the other flags are low and both codes are 32, so LO1_CN[4],
+LO1_FN[0], LO2_CN[4] and LO2_FN[0] are the low lines. mixer_control passes its parameters to
+mixer_cal with the same defaults:
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| SETTLE_CYCLES | 8 | Cycles from the start of a calibration, with both codes at 32 and rf_en low, to the first trial of the LO_DC2 search |
+| SWAP_SETTLE_CYCLES | 2 | Cycles between the direct and the swapped half of a search, for the swap's RC (7 ns at typ) and the code's return to 32 |
+| RF_SETTLE_CYCLES | 16 | Cycles after rf_en rises, for M_P's bias, before the LO_DC1 search |
+
+At the defaults a calibration takes 3.94 us (logic bench).
+
 ## Benches
 
 | Bench | Kind | What it runs | Figures | CPU at typ, extracted core |
 |---|---|---|---|---|
 | conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 200 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | about 140 s |
-| calibration | command | operating points, load and gate AC runs, a 500 ns parameter transient, the comparator's thresholds with the LO held, the model's search, a 500 ns transient at the model's codes | iip2_cal_dbm (model), threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 340 to 440 s |
+| calibration | command | operating points and load AC runs, an 805 ns parameter transient (code steps with a 20 MHz test current into DP, the tones, RF test currents into DP, both phases), M_P's copy replayed at the tones, the comparator's thresholds with the LO held, the model's search, a 400 ns transient at the model's codes | iip2_cal_dbm (model), iip2_cal_delta_db, threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 340 to 440 s |
 | twotone | command | the same runs at codes 32 and 32, without the search | iip2_model_dbm, iip2_tr_dbm, iip2_delta_db (magnitude) | about 350 s |
 | threshold | command | the comparator's decision threshold inside the whole mixer in both phases, direct and swapped, first with the LO held, then with it running; fails on a reversed polarity | threshold_*_mv, lo_shift_abs_mv | about 660 s (60 s with the LO held) |
-| logic | command | Icarus: self-checking bench (26 plants, 5 sequence checks) and reset test | failures, reset_unknowns, cal_time_us | 0.2 s |
-| flow | command | mixer_cal through the stock OpenROAD flow, slow and fast corners, 5% derate | setup_slack_ns, hold_slack_ns, violations | 120 s |
+| logic | command | Icarus, top mixer_control: self-checking bench (26 plants, 5 sequence checks, one-hot selects every cycle, the selects at all 64 codes of both DACs) and reset test on all 37 outputs | failures, reset_unknowns, cal_time_us | 0.2 s |
+| flow | command | mixer_control through the stock OpenROAD flow, slow and fast corners, 5% derate | setup_slack_ns, hold_slack_ns, violations | 120 to 150 s |
 | noise | deck | .noise of the whole mixer at codes 32 and 32, quad held and balanced, at 1 MHz and both RF sidebands; schematic core only (`make noise`) | nf_dsb_db (estimate), gain_est_db, duty_gain, noise_*_nv, load_noise_ratio | 3 s (schematic) |
 | core_gain | deck | mixer_core alone (`signoff/core.toml`), bench LO at the gates, extracted | gain_db | about 90 s |
 
@@ -145,10 +178,20 @@ and its three fault reruns 329 s. The transients use KLU, which cut the calibrat
 to 830 s to 340 to 440 s on the extracted core (design notes).
 
 `make cal-model` reruns the model on every saved calibration run folder with comparator offsets
-from -10 to +10 mV and writes build/cal_model/records.csv. `make datasheet` writes
-doc/datasheet.md and its plot from the last run. `make imd2-sweep` (CORNER and SAMPLES pick the
-run) writes the IMD2 phasor and the offset against LO_DC1 at two LO_DC2 codes, and
-`make crossings` runs the corner crossings; neither runs in CI.
+from -10 to +10 mV and writes build/cal_model/records.csv. `make imd2-sweep` (CORNER and SAMPLES
+pick the run) writes the IMD2 phasor and the offset against LO_DC1 at two LO_DC2 codes, with the
+model's offset, IMD2 and IIP2 beside each point, and `make crossings` runs the corner crossings;
+neither runs in CI.
+
+`make datasheet` writes `doc/datasheet.md` and its plots in `doc/img` from the last `signoff run
+signoff/mixer.toml` in `build/signoff/mixer`, together with the IMD2 sweep of `make imd2-sweep`.
+It gives each row of the specification with its worst figure, where it occurred and whether it
+came from the model, the schematic or the extracted core, and also the pins, the supply current
+at each corner, the operating conditions, the calibration sequence and its timing, the IIP2
+referred to the available power of the 50 ohm source, and the limitations together with the
+items of `signoff/pending`. The generator stops without writing anything when a run, a figure or
+a file is missing or unreadable. The leaf cells have xschem symbols (`xschem/*.sym`), so they can
+be placed in other schematics.
 
 The comparator's thresholds enter the model's search at every corner and seed, taken inside the
 whole mixer with the LO held (about 30 CPU-seconds). The threshold bench's own row holds the
@@ -215,4 +258,6 @@ point), and the post script fails outside 0.8 to 1.25.
 
 - `doc/design_review.rst`: the review's findings, their fixes and the tests that cover them.
 - `doc/design_notes.md`: design failures met on the way, with cause and fix, and the corner crossings.
+- `doc/model.md`: the calibration model's equations and the run behind each parameter.
+- `doc/datasheet.md`: written by `make datasheet` from the last sign-off run.
 - `doc/img/mixer_core_layout.png`: the drawn core (`make layout-png`).

@@ -213,6 +213,37 @@ to +73.7 dBm at typ, +36.2 to +39.6 dBm at slow_cold and +39.1 to +49.7 dBm at f
 every corner and seed clears +36 dBm on the schematic, by 0.2 dB at slow_cold seed 1. The model
 will carry pair 2's change of share between the phases (next issue).
 
+**Model IIP2 12.9 dB under the transistors at codes 32 and 32.** The first model carried the gm
+stage's product to the output through T1, built from the duty cycles that the offset shows, and
+gave +19.4 dBm at codes 32 and 32 where the extracted core gave +32.4 dBm (typ, CI run of e60c955).
+Scratch runs at typ, nominal devices, extracted core, found three causes. A 50 uA test current at
+20 MHz into DP gave a DP-to-output transimpedance of 5.0 - 1.4j ohm at codes 36 and 32 and
+-2.7 - 0.6j ohm at 52 and 32, about 0.48 ohm a code, a third of what the large-signal duty cycles
+give (1.5 ohm a code), and it moved with LO_DC2 as well. M_P's drain current at the tones, read
+from a copy of M_P at the core's gate and drain voltages, held 0.088 A/V^2 of second-order
+coefficient against 0.0999 from the DC operating points. RF currents of 240 uA at f1 and f2 into DP
+with the RF port quiet gave a 20 MHz product of 27 - 10j uV at codes 42 and 42 and 27.5 - 20.5j uV
+at 32 and 32, the switches' own product, and the IF outputs showed that the switches steer about
+1.45 times M_P's RF drain current when the tones come through M_P. Fix: the model takes the
+small-signal transimpedance at the three phase-1 points, k2 from the copy, and the switches' own
+product scaled to the RF current that the IF outputs imply (doc/model.md). The same runs then gave
++31.0 against +32.4 dBm at codes 32 and 32 and +39.39 against +39.46 dBm at the calibrated 42 and 42.
+
+**A copy of M_P in the parameter transient cost 70% more time points.** The copy's drain follows
+DP's LO ripple through an E source, and the step control then follows the copy's charges: a 270 ns
+piece of the deck took 35,800 time points with the copy and 20,400 without. Fix: the copy runs in a
+deck of its own, with its gate and drain replayed from the parameter transient as PWL sources over
+the tones window, which takes 3 s.
+
+**Transistor IMD2 that drifts with the time since the LO started.** To save time we tried the
+final transient with the tones starting at 100 ns instead of 200 ns. The offset had settled to
+within 0.06 mV by 50 ns, but the IMD2 at the calibrated codes (typ, extracted core, nominal
+devices, codes 42 and 42) read 20.5 uV with the tones at 100 ns, 24.5 uV at 200 ns and 26.1 uV at
+300 ns (+41.0, +39.5 and +38.9 dBm), so some bias in the circuit still settles over hundreds of
+nanoseconds. The final transient keeps the tones at 200 ns, where the earlier runs and the model's
+parameter runs were taken. The transistor IIP2 figures thus carry about 1 dB of this drift, and a
+longer settle would read them up to about 0.6 dB lower. Not fixed yet.
+
 ## Calibration logic
 
 **Unused bit of the rounding sum.** Verilator's lint stopped the cosimulation build. The average
