@@ -23,7 +23,7 @@ from benches.mixer_deck import (RF_COPIES, SimulationError, bench_common, code_s
                                 mixer_instance, pwl_source, run)
 from model.mixer_model import HIGH, LOW, MID, Mixer  # noqa: E402
 from model.parameter_runs import (COPY_LEAD, INJECTION, INJECTION_END, NS, PARAMETER_END, RF_INJECTION, STATES,  # noqa: E402
-                                  SWITCHING_FLIP, TONE_END, TONE_START, read_parameters, window)  # noqa: E402
+                                  SWITCHING_TONES, TONE_END, TONE_START, read_parameters, window)
 
 IMD2 = F2 - F1
 STEP = "5p"
@@ -42,17 +42,18 @@ FINAL_END = 500
 
 
 def static_deck():
+    # The code is a swept voltage, so one DC sweep gives all 64 DAC levels.
     selects = []
     for dac in (1, 2):
         for bit in range(7, -1, -1):
-            selects.append(f"Vs{dac}c{bit} s{dac}c{bit} 0 {{sel(floor(code/8),{bit})}}")
+            selects.append(f"Bs{dac}c{bit} s{dac}c{bit} 0 V=(floor(floor(v(code)+0.5)/8)=={bit}) ? 0 : {{vdd}}")
         for bit in range(7, -1, -1):
-            selects.append(f"Vs{dac}f{bit} s{dac}f{bit} 0 {{sel(code-8*floor(code/8),{bit})}}")
+            selects.append(f"Bs{dac}f{bit} s{dac}f{bit} 0 V=(floor(v(code)+0.5)-8*floor(floor(v(code)+0.5)/8)=={bit}) ? 0 : {{vdd}}")
     return f"""* calibration: operating points and small-signal runs of the whole mixer
 {header()}
 {mixer_instance()}
-.param code=32 enable=1 iref=100u acp=0 acm=0
-.func sel(k,n) {{(k==n) ? 0 : vdd}}
+.param enable=1 iref=100u acp=0 acm=0
+Vcode code 0 32
 {chr(10).join(selects)}
 Vrfen rfen 0 {{enable*vdd}}
 Vswap swap 0 0
@@ -69,15 +70,20 @@ Iacm 0 outm dc 0 ac {{acm}}
 set num_threads=1
 
 * DAC outputs against code
+dc Vcode 0 63 1
+let vdc1 = v(xmix.vdc1)
+let vdc2 = v(xmix.vdc2)
+let vmid1 = v(xmix.vmid1)
+let vmid2 = v(xmix.vmid2)
 let k = 0
 while k < 64
-  alterparam code = $&k
-  reset
-  op
-  echo "dac $&k $&v(xmix.vdc1) $&v(xmix.vdc2) $&v(xmix.vmid1) $&v(xmix.vmid2)"
+  let level1 = vdc1[k]
+  let level2 = vdc2[k]
+  let middle1 = vmid1[k]
+  let middle2 = vmid2[k]
+  echo "dac $&k $&level1 $&level2 $&middle1 $&middle2"
   let k = k + 1
 end
-alterparam code = 32
 
 * I_M in both phases
 reset
@@ -127,10 +133,11 @@ def injection_sources():
     """Test currents into DP: 20 MHz through phase 1, then two RF tones with the RF port quiet."""
     start = STATES["switching"][0]
     stop = STATES["phase2_low"][0]
-    tone = f"sin(2*pi*{{frequency:.6g}}*(time-{start}n))"
-    return f"""Binj 0 xmix.xcore.dp I={INJECTION:g}*sin(2*pi*{IMD2:.6g}*time)*(1-u(time-{INJECTION_END}n))
-Brf1 0 xmix.xcore.dp I={RF_INJECTION:g}*{tone.format(frequency=F1)}*(u(time-{start}n)-u(time-{stop}n))
-Brf2 0 xmix.xcore.dp I={RF_INJECTION:g}*{tone.format(frequency=F2)}*(u(time-{start}n)-2*u(time-{SWITCHING_FLIP}n)+u(time-{stop}n))"""
+    lines = [f"Binj 0 xmix.xcore.dp I={INJECTION:g}*sin(2*pi*{IMD2:.6g}*time)*(1-u(time-{INJECTION_END}n))"]
+    for number, frequency in enumerate(SWITCHING_TONES, start=1):
+        lines.append(f"Brf{number} 0 xmix.xcore.dp I={RF_INJECTION:g}*sin(2*pi*{frequency:.6g}*(time-{start}n))"
+                     f"*(u(time-{start}n)-u(time-{stop}n))")
+    return "\n".join(lines)
 
 
 def parameter_deck():

@@ -6,6 +6,8 @@ Each finding below is a concrete case worked through the plan that showed it fai
 or run that covers the fix. Findings 13 to 16 came from a second reading of the plan and
 the specification, and finding 17 is the review of the one architecture change made since.
 Findings 18 to 25 came from the review of the landed design, after the first complete CI run.
+Findings 26 to 31 came from a fresh reading of the changed plan: the model's new IMD2 term and
+the routed logic top, mixer_control.
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +193,53 @@ Findings 18 to 25 came from the review of the landed design, after the first com
      - minor
      - One include, read by the conversion deck and parsed by the Python benches; the table mended.
      - ``tests/test_lo_drive.py``.
+   * - 26
+     - Each search decision leaves one 50 ns cycle for the new code to settle at the comparator.
+       With a 10 to 15 ns time constant in the DAC and gate bias, a 16-code step at slow_cold
+       still lags by 0.8 to 1.8 codes at the decision, with the same sign direct and swapped, so
+       the average keeps it.
+     - moderate
+     - Not changed yet. A settle count for each decision in mixer_cal would cost about 3.7 us of
+       the 60 us. Listed in ``signoff/pending`` (decision-settle).
+     - ``make cal-long`` compares the logic's codes with the model's at the worst corner and seed.
+   * - 27
+     - CMP_CLK is clk gated by cmp_en outside the routed block. cmp_en changes just after a rising
+       edge while clk is high, so the last CMP_CLK pulse is a runt, and a logic bench whose
+       comparator answers from the present code cannot see a decision read one edge early.
+     - moderate
+     - Not changed yet: a latch-based clock gate from the kit (sg13g2_lgcp_1) inside
+       mixer_control, and a comparator model in the logic bench that decides at each CMP_CLK edge.
+       Listed in ``signoff/pending`` (cmp-clock-gate).
+     - The logic bench once the gate is in the block.
+   * - 28
+     - Z_DP is a plane through (36, 32), (52, 32) and (36, 52), and the calibrated codes lie
+       outside that triangle (40 to 45 and beyond with mismatch), where a cross term that is zero
+       at the three points still counts.
+     - moderate
+     - Not changed: a fourth point costs another 90 ns of the parameter transient in every
+       calibration run. The project's row after calibration shows the effect.
+     - Row ``iip2_model_cal`` (within 3 dB at every corner and seed), listed in ``signoff/pending``.
+   * - 29
+     - The calibration bench's CPU time was not budgeted against CI's 30 minutes once the model's
+       new parameter runs were added. The first clean-clone run with them took 1937 s.
+     - moderate
+     - The DAC levels come from one DC sweep instead of 64 operating points (35 s to 3 s), the
+       RF test currents use 2.38 and 2.40 GHz so that no inverted second window is needed (130 ns
+       less), and M_P's copy runs in a deck of its own.
+     - The clean-clone CI timing run.
+   * - 30
+     - k2 comes from a copy of M_P, which draws a mismatch sample of its own, and the paper's
+       alpha_2 g_mP A_RFP^2 / 2 was read as 6 dB away from k2 a1 a2.
+     - minor
+     - The copy's own draw stays; it now sits at M_P's real gate and drain waveforms, replayed
+       from the parameter transient. The mapping holds, because the paper's A_RFP / sqrt(2) is the
+       amplitude of each tone.
+     - ``tests/test_model.py`` (factors of each term); the agreement row at codes 32 and 32.
+   * - 31
+     - DP is not a port of mixer_core, so a misspelt injection node would make a new node and a
+       Z_DP of zero, and the model's IIP2 would pass.
+     - minor
+     - None in the layout script: the extracted core's netlist keeps the name DP, which the
+       drain-margin probe reads on every conversion run. A current source alone on a misspelt
+       node would leave ngspice a singular matrix, which voids the run.
+     - ``conversion`` reads V(DP) for ``vds_margin_mv`` on the extracted core.

@@ -5,7 +5,6 @@ import math
 import os
 
 from analysis.logs import SimulationError, echoed
-from analysis.metrics import split_imd2
 from analysis.tones import F1, F2, IF1, LO
 from analysis.waveform import mean, phasor, phasor_on_tail, read_wrdata
 from model.mixer_model import CODES, HIGH, LOW, MID, Parameters
@@ -15,25 +14,25 @@ NS = 1e-9
 # parameter transient: (start, code1, code2, rf_en, window) in ns
 # A 20 MHz test current goes into DP through the three phase-1 states, whose windows hold one
 # period of it, and stops at a zero crossing as the tones start. In the switching state the RF
-# port is quiet and two RF test currents go into DP instead, the second one inverted halfway.
+# port is quiet and two RF test currents go into DP instead, at 2.38 and 2.40 GHz: their product
+# falls on f2 - f1 and their IF outputs at 30 and 50 MHz stay off the IF products of the tones.
 STATES = {
     "phase1_low": (0, LOW, MID, 1, (40, 90)),
     "phase1_pair2": (90, LOW, HIGH, 1, (130, 180)),
     "phase1_high": (180, HIGH, MID, 1, (220, 270)),
     "tones": (270, MID, MID, 1, (315, 415)),
     "switching": (415, MID, MID, 1, (455, 555)),
-    "phase2_low": (685, MID, LOW, 0, (725, 745)),
-    "phase2_high": (745, MID, HIGH, 0, (785, 805)),
+    "phase2_low": (555, MID, LOW, 0, (595, 615)),
+    "phase2_high": (615, MID, HIGH, 0, (655, 675)),
 }
-PARAMETER_END = 805
+PARAMETER_END = 675
 TONE_START = 275
 TONE_END = 415
 INJECTION = 50e-6          # amplitude of the 20 MHz current into DP (A)
 INJECTION_END = 275
 INJECTED = ("phase1_low", "phase1_pair2", "phase1_high")
 RF_INJECTION = 300e-6      # amplitude of each RF current into DP, near M_P's own (A)
-SWITCHING_FLIP = 555
-SWITCHING_INVERTED = (585, 685)
+SWITCHING_TONES = (F2, F2 + (F2 - F1))
 COPY_LEAD = 20             # the replayed copy of M_P starts this long before the tones window (ns)
 
 # values after the key on each line that the static deck echoes
@@ -98,16 +97,18 @@ def read_parameters(folder, vdd):
     copy_time = copy_time + span[0] - COPY_LEAD * NS
     k2 = phasor(copy_time, drain, F2 - F1, *span) / (gates[0].conjugate() * gates[1])
 
-    # RF currents into DP with the RF port quiet, tone 2 inverted in the second window: the
-    # switches' own f2 - f1 product, and the RF current at DP that the tones' IF outputs imply
+    # RF currents into DP with the RF port quiet: the switches' own f2 - f1 product, and the RF
+    # current at DP that the tones' IF outputs imply. The IF output at f2 - LO per DP current, with
+    # the tones against the test current, scales M_P's drain current at both tones.
     start = STATES["switching"][0] * NS
-    first = window(STATES["switching"][4])
-    injected = [-1j * RF_INJECTION * cmath.exp(-2j * math.pi * frequency * start) for frequency in (F1, F2)]
-    product, _ = split_imd2(phasor(time, output, F2 - F1, *first),
-                            phasor(time, output, F2 - F1, *window(SWITCHING_INVERTED)))
+    test = window(STATES["switching"][4])
+    injected = [-1j * RF_INJECTION * cmath.exp(-2j * math.pi * frequency * start) for frequency in SWITCHING_TONES]
+    product = phasor(time, output, SWITCHING_TONES[1] - SWITCHING_TONES[0], *test)
     switching = product / (injected[0].conjugate() * injected[1])
-    rf_currents = tuple(current * phasor(time, output, frequency - LO, *span) / phasor(time, output, frequency - LO, *first)
-                        for current, frequency in zip(injected, (F1, F2)))
+    currents = [phasor(copy_time, drain, frequency, *span) for frequency in (F1, F2)]
+    scale = ((phasor(time, output, F2 - LO, *span) / currents[1])
+             / (phasor(time, output, SWITCHING_TONES[0] - LO, *test) / injected[0]))
+    rf_currents = tuple(scale * current for current in currents)
 
     parameters = Parameters(
         vdd=vdd,

@@ -9,7 +9,7 @@ from analysis.logs import SimulationError, echoed
 from analysis.tones import F1, F2, IF1, LO
 from analysis.waveform import MeasurementError
 from model.mixer_model import HIGH, LOW, MID
-from model.parameter_runs import (COPY_LEAD, INJECTION, NS, PARAMETER_END, RF_INJECTION, STATES, SWITCHING_INVERTED,
+from model.parameter_runs import (COPY_LEAD, INJECTION, NS, PARAMETER_END, RF_INJECTION, STATES, SWITCHING_TONES,
                                   read_parameters)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -37,7 +37,6 @@ IF_OUTPUTS = (complex(0.03, 0.02), complex(-0.01, 0.025))    # V(OUTP) - V(OUTM)
 IF_TRANSFER = (complex(120.0, -60.0), complex(100.0, -70.0))  # the same per RF current into DP (ohm)
 K2 = complex(0.07, 0.01)
 SWITCHING = complex(600.0, -300.0)
-OTHER = complex(3e-6, 1e-6)         # a 20 MHz product that does not follow tone 2
 
 
 def tone(phasor_value, frequency, time):
@@ -94,15 +93,14 @@ def waveform():
         drain[tones] += tone(0.015 * voltage, frequency, at)
     drain[tones] += tone(K2 * GATES[0].conjugate() * GATES[1], F2 - F1, at)
 
-    # RF currents into DP, tone 2 inverted in the second window
+    # RF test currents into DP, with their product and their IF outputs
     start = STATES["switching"][0] * NS
-    currents = [-1j * RF_INJECTION * np.exp(-2j * math.pi * frequency * start) for frequency in (F1, F2)]
-    product = SWITCHING * currents[0].conjugate() * currents[1]
-    for span, sign in ((STATES["switching"][4], 1), (SWITCHING_INVERTED, -1)):
-        held = (time >= span[0] * NS - 1e-15) & (time < span[1] * NS)
-        outp[held] += tone(sign * product + OTHER, F2 - F1, time[held])
-        outp[held] += tone(IF_TRANSFER[0] * currents[0], F1 - LO, time[held])
-        outp[held] += tone(sign * IF_TRANSFER[1] * currents[1], F2 - LO, time[held])
+    currents = [-1j * RF_INJECTION * np.exp(-2j * math.pi * frequency * start) for frequency in SWITCHING_TONES]
+    span = STATES["switching"][4]
+    held = (time >= span[0] * NS - 1e-15) & (time < span[1] * NS)
+    outp[held] += tone(SWITCHING * currents[0].conjugate() * currents[1], F2 - F1, time[held])
+    for transfer, current, frequency in zip(IF_TRANSFER, currents, SWITCHING_TONES):
+        outp[held] += tone(transfer * current, frequency - LO, time[held])
     rows = [" time v(outp) v(outm) v(rf) v(xmix.xcore.grf) v(xmix.xcore.dp)"]
     rows += [f" {t:.12e} {p:.12e} {m:.12e} {r:.12e} {g:.12e} 0.3"
              for t, p, m, r, g in zip(time, outp, outm, rf, gate)]
@@ -157,9 +155,10 @@ def test_known_run_gives_known_parameters(run_folder):
     assert parameters.gain == pytest.approx(GAIN, rel=1e-6)
     assert parameters.tone == pytest.approx(RF_AMPLITUDE, rel=1e-6)
     assert parameters.gates == pytest.approx(GATES, rel=1e-6)
-    # the first IF output holds GAIN * RF_AMPLITUDE at phase 0.7 besides nothing else
-    first = 0.5 * GAIN * RF_AMPLITUDE * np.exp(0.7j) * 2
-    expected = (first / IF_TRANSFER[0], IF_OUTPUTS[1] / IF_TRANSFER[1])
+    # M_P's drain current at the tones, scaled by the IF output at f2 - LO against the test current's
+    drains = [0.015 * voltage for voltage in GATES]
+    scale = IF_OUTPUTS[1] / drains[1] / IF_TRANSFER[0]
+    expected = tuple(scale * drain for drain in drains)
     assert parameters.rf_currents == pytest.approx(expected, rel=1e-6)
     assert parameters.switching == pytest.approx(SWITCHING, rel=1e-6)
     assert parameters.thresholds == {}

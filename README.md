@@ -160,7 +160,7 @@ At the defaults a calibration takes 3.94 us (logic bench).
 | Bench | Kind | What it runs | Figures | CPU at typ, extracted core |
 |---|---|---|---|---|
 | conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 200 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | about 140 s |
-| calibration | command | operating points and load AC runs, an 805 ns parameter transient (code steps with a 20 MHz test current into DP, the tones, RF test currents into DP, both phases), M_P's copy replayed at the tones, the comparator's thresholds with the LO held, the model's search, a 400 ns transient at the model's codes | iip2_cal_dbm (model), iip2_cal_delta_db, threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 340 to 440 s |
+| calibration | command | a DC sweep of the codes, operating points and load AC runs, a 675 ns parameter transient (code steps with a 20 MHz test current into DP, the tones, RF test currents into DP, both phases), M_P's copy replayed at the tones, the comparator's thresholds with the LO held, the model's search, a 400 ns transient at the model's codes | iip2_cal_dbm (model), iip2_cal_delta_db, threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 340 to 440 s |
 | twotone | command | the same runs at codes 32 and 32, without the search | iip2_model_dbm, iip2_tr_dbm, iip2_delta_db (magnitude) | about 350 s |
 | threshold | command | the comparator's decision threshold inside the whole mixer in both phases, direct and swapped, first with the LO held, then with it running; fails on a reversed polarity | threshold_*_mv, lo_shift_abs_mv | about 660 s (60 s with the LO held) |
 | logic | command | Icarus, top mixer_control: self-checking bench (26 plants, 5 sequence checks, one-hot selects every cycle, the selects at all 64 codes of both DACs) and reset test on all 37 outputs | failures, reset_unknowns, cal_time_us | 0.2 s |

@@ -55,9 +55,9 @@ switches' own f2 - f1 output per conj(i1) i2. Z_DP is complex and planar in the 
 between three measured points. The minus sign is M_P's drain current leaving DP.
 
 i1 and i2 are not M_P's drain current. With the tones on, the IF outputs are about 1.45 times
-what M_P's RF drain current gives when it is injected at DP alone, so each i is scaled from the
-injected current by the ratio of the IF output with the tones to the IF output with the
-injection. The IIP2 is
+what M_P's RF drain current gives when it is injected at DP alone. We therefore scale M_P's
+drain current at both tones by one complex factor: the IF output at f2 - LO per unit of M_P's
+drain current at f2, over the same IF output per unit of a test current at f2 into DP. The IIP2 is
 
     IIP2 = P_in + 20 log10(G A / |V_IMD2|)
 
@@ -79,8 +79,8 @@ The copies of M_P and M_M sit at the core's gate and drain voltages after the mi
 | Duty cycle of pair 1 against code, I_P, kappa | eta_M1 | parameter transient, output levels with RF_EN high at (36, 32), (52, 32) and (36, 52) |
 | Small-signal DP transimpedance | Z_DP | parameter transient, 50 uA at 20 MHz into DP in the same three states, fitted over a settling tail |
 | Conversion gain, tone level | G, A | parameter transient, tones at codes 32 and 32 |
-| M_P's gate tones and second-order coefficient | a1, a2, k2 | the same window, gate voltage and the copy of M_P's drain current |
-| Switches' own product and the RF current at DP | S, i1, i2 | parameter transient, RF port quiet, 300 uA at f1 and f2 into DP at codes 32 and 32, tone 2 inverted halfway |
+| M_P's gate tones and second-order coefficient | a1, a2, k2 | the same window: gate voltage, and the drain current of a copy of M_P whose gate and drain replay the core's waveforms |
+| Switches' own product and the RF current at DP | S, i1, i2 | parameter transient, RF port quiet, 300 uA at 2.38 and 2.40 GHz into DP at codes 32 and 32; their product falls on 20 MHz and their IF outputs on 30 and 50 MHz |
 | Load imbalance | (R_LP - R_LM) / R_L | from the loads above |
 | Comparator threshold, each phase, direct and swapped | V_th | comparator ramps inside the whole mixer with the LO held (the threshold bench checks the running LO) |
 
