@@ -64,8 +64,12 @@ layout-png: layout
 cal-model:
 	$(PYTHON) -m model.sweep
 
-cal-long: netlist
-	bash benches/cal_long.sh
+# whole calibration in d_cosim at the worst case of the last sign-off; CORNER and SAMPLE pick another
+# (SAMPLE=0: nominal devices)
+cal-long: CORNER = slow_cold
+cal-long: SAMPLE = 1
+cal-long: netlist layout
+	bash benches/cal_long.sh --corner $(CORNER) --sample $(SAMPLE)
 
 # IMD2 phasor and offset against LO_DC1 at two LO_DC2 codes; CORNER and SAMPLES pick the run
 CORNER ?= typ

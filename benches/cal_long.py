@@ -1,19 +1,32 @@
-"""Transistor-level calibration: the whole mixer at typ with mixer_cal in d_cosim, from reset to done."""
+"""Transistor-level calibration: the whole mixer at one corner and mismatch sample, calibrated by mixer_cal in d_cosim."""
 
 import argparse
+import json
 import os
 import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benches import mixer_deck  # noqa: E402
-from benches.mixer_deck import (EDGE, ROOT, SimulationError, bench_common, echoed,  # noqa: E402
+from analysis.waveform import MeasurementError  # noqa: E402
+from benches import calibration, mixer_deck  # noqa: E402
+from benches.comparator_threshold import extract_thresholds  # noqa: E402
+from benches.mixer_deck import (EDGE, ROOT, SimulationError, bench_common, echoed, header,  # noqa: E402
                                 mixer_instance, pwl_source, select_nets)
+from model.mixer_model import Mixer  # noqa: E402
 
-CELLS = ["mixer_core", "lo_bias", "lo_dac", "input_swap", "comparator"]
 FLAGS = ["rfen", "swap", "cmpen", "busy", "done"]
+DRIVEN_FLAGS = ["rfen", "swap", "cmpen", "done"]
 SELECTS = select_nets(1) + select_nets(2)
+STDCELLS = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
+# environment of the draw run, kept for the decks that run after it
+RECORD = "draw.json"
+RECORDED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_SEED",
+            "SIGNOFF_VDD", "SIGNOFF_TEMP", "SPICE_USERINIT_DIR", "PDK")
+
+# search order of mixer_cal, as (dac, swap)
+SEARCHES = {(2, "0"): "direct2", (2, "1"): "swapped2", (1, "0"): "direct1", (1, "1"): "swapped1"}
 
 NS = 1e-9
 PERIOD = 50
@@ -27,26 +40,14 @@ STEP = "5p"
 MAX_STEP = "6.64p"        # 1/64 of the LO period
 
 
-def header():
-    models = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "models")
-    cells = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
-                         "sg13g2_stdcell.spice")
-    lines = [f".lib {models}/cornerMOSlv.lib mos_tt",
-             f".lib {models}/cornerRES.lib res_typ",
-             f".lib {models}/cornerCAP.lib cap_typ"]
-    lines += [f".include {ROOT}/build/netlist/{cell}.spice" for cell in CELLS]
-    lines += [f".include {cells}", f".include {ROOT}/spice/mixer.spice"]
-    return "\n".join(lines)
-
-
 def deck(library, end):
     digital_flags = " ".join(f"{net}_d" for net in FLAGS)
     digital_selects = " ".join(f"{net}_d" for net in SELECTS)
-    analog_flags = " ".join(FLAGS[:3] + FLAGS[4:])
-    saved_flags = " ".join(f"{net}_d" for net in FLAGS[:3] + FLAGS[4:])
-    return f"""* cal_long: whole mixer at typ, calibrated by mixer_cal in d_cosim
+    driven = DRIVEN_FLAGS + SELECTS
+    buffers = "\n".join(f"Xbuf_{net} {net} {net}_l vdd 0 sg13g2_buf_1" for net in driven)
+    stdcells = os.path.join(os.environ["PDK_ROOT"], STDCELLS)
+    return f"""* cal_long: whole mixer calibrated by mixer_cal in d_cosim
 {header()}
-.param vdd=1.2
 {mixer_instance()}
 
 * bench
@@ -59,6 +60,10 @@ Rrst rsts rst 50
 {pwl_source("calen", "calens", [(0, 0), (CAL_START * NS, 1)])}
 Rcalen calens calen 50
 
+* standard cells
+* They come after the mixer, which then draws the same mismatch as in the calibration bench's decks.
+.include {stdcells}
+
 * calibration logic
 * The d_cosim outputs read 0 until the model first runs and keep Verilator's zero state until a
 * clock edge meets reset, so reset is held over two clock edges before the codes are trusted.
@@ -67,13 +72,17 @@ Ain [clk rst calen cmpout] [clk_d rst_d calen_d cmp_d] to_digital
 .model calibration d_cosim simulation="{library}"
 Acal [clk_d rst_d calen_d cmp_d] [{digital_flags} {digital_selects}] calibration
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=200p t_fall=200p
-Aflags [{saved_flags}] [{analog_flags}] to_analog
-Aselects [{digital_selects}] [{" ".join(SELECTS)}] to_analog
+Aflags [{" ".join(f"{net}_d" for net in DRIVEN_FLAGS)}] [{" ".join(f"{net}_l" for net in DRIVEN_FLAGS)}] to_analog
+Aselects [{digital_selects}] [{" ".join(f"{net}_l" for net in SELECTS)}] to_analog
+
+* output buffers
+{buffers}
 
 * comparator clock
 Xgate cmpclk clk cmpen vdd 0 sg13g2_and2_1
 
-.options method=gear reltol=1e-4 seed=1
+* KLU: the extracted core's floating resistor bodies give the default solver a poor pivot order
+.options method=gear klu
 .control
 set num_threads=1
 save v(outp) v(outm) v(done)
@@ -109,12 +118,9 @@ echo "bench done"
 """
 
 
-def run(text, folder):
-    """Run the deck in the folder and return its log and the CPU seconds that ngspice used."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = mixer_deck.run(text, "cal_long", folder, own_stops=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return log, (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def read_vcd(path):
@@ -190,60 +196,149 @@ def history(changes):
     return searches
 
 
+def stored_codes(searches, final):
+    """Codes of the four searches and the two that the logic stored, named as the model names them."""
+    order = [search["key"] for search in searches]
+    if order != list(SEARCHES):
+        found = ", ".join(f"lo_dc{dac} {'swapped' if swap == '1' else 'direct'}" for dac, swap in order)
+        raise SimulationError(f"searches ran as [{found}], not lo_dc2 then lo_dc1, each direct then swapped")
+    if final.get("done_d") != "1":
+        raise SimulationError("done is not high at the end")
+    codes = {SEARCHES[search["key"]]: search["result"] for search in searches}
+    for dac in (1, 2):
+        code = code_of(final, dac)
+        if code is None:
+            raise SimulationError(f"lo_dc{dac}: the final selects are not one-hot")
+        if (codes[f"direct{dac}"] + codes[f"swapped{dac}"] + 1) >> 1 != code:
+            raise SimulationError(f"lo_dc{dac}: the searches do not give the stored code {code}")
+        codes[f"code{dac}"] = code
+    return codes
+
+
+def record():
+    """Keep the draw run's environment in its folder, for the decks that follow outside the sign-off."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise SimulationError("SIGNOFF_DIR does not name a folder")
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = os.environ.get(variable)
+        if not path or not os.path.isfile(path):
+            raise SimulationError(f"{variable} does not name a file")
+        with open(path) as handle:
+            if not handle.read().strip():
+                raise SimulationError(f"{path} is empty")
+    missing = [name for name in RECORDED if name not in os.environ]
+    if missing:
+        raise SimulationError(f"not set: {', '.join(missing)}")
+    with open(os.path.join(folder, RECORD), "w") as handle:
+        json.dump({name: os.environ[name] for name in RECORDED}, handle, indent=1)
+
+
+def find_run(runs, corner, sample):
+    """Folder and environment of the draw run at this corner and sample (0: nominal devices)."""
+    seed = str(sample) if sample else ""
+    try:
+        names = sorted(os.listdir(runs))
+    except OSError as error:
+        raise SimulationError(f"no draw runs: {error}")
+    found = []
+    for name in names:
+        path = os.path.join(runs, name, RECORD)
+        try:
+            with open(path) as handle:
+                environment = json.load(handle)
+        except OSError:
+            raise SimulationError(f"{path} is missing")
+        except ValueError:
+            raise SimulationError(f"{path} is not JSON")
+        if not isinstance(environment, dict) or sorted(environment) != sorted(RECORDED) \
+                or not all(isinstance(value, str) for value in environment.values()):
+            raise SimulationError(f"{path} does not hold the recorded variables")
+        if environment["SIGNOFF_CORNER"] == corner and environment["SIGNOFF_SEED"] == seed:
+            found.append((os.path.join(runs, name), environment))
+    if len(found) != 1:
+        raise SimulationError(f"{len(found)} draw runs at {corner}, sample {sample}, in {runs}")
+    return found[0]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--record", action="store_true", help="keep the draw run's environment (the draw bench)")
+    parser.add_argument("--runs", default=os.path.join(ROOT, "build", "cal_long", "spec", "draw"),
+                        help="folder of the draw runs")
+    parser.add_argument("--corner", default="slow_cold")
+    parser.add_argument("--sample", type=int, default=1, help="mismatch sample, 0 for nominal devices")
     parser.add_argument("--end", type=float, default=END, help="bound of the transient in ns")
     arguments = parser.parse_args()
-    folder = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "cal_long")
-    library = os.path.join(ROOT, "build", "cosim", "mixer_cal_cosim.so")
-    os.makedirs(folder, exist_ok=True)
-    for stale in ("cal_long.log", "cal_long.vcd"):
-        if os.path.exists(os.path.join(folder, stale)):
-            os.remove(os.path.join(folder, stale))
+    if arguments.record:
+        try:
+            record()
+        except (SimulationError, OSError) as error:
+            print(f"cal_long: {error}", file=sys.stderr)
+            return 1
+        return 0
 
-    cpu = None
+    library = os.path.join(ROOT, "build", "cosim", "mixer_cal_cosim.so")
+    start = cpu_seconds()
     try:
         if "PDK_ROOT" not in os.environ:
             raise SimulationError("PDK_ROOT is not set")
         if not os.path.isfile(library):
             raise SimulationError(f"{library} is missing")
-        log, cpu = run(deck(library, arguments.end), folder)
-        print(f"cpu_minutes = {cpu / 60:.1f}")
-        last = echoed(log, "last_time")[0][0]
-        print(f"simulated_us = {last / 1e-6:.3f}")
+        folder, environment = find_run(arguments.runs, arguments.corner, arguments.sample)
+        os.environ.update(environment)
+        for stale in ("cal_long.log", "cal_long.vcd"):
+            if os.path.exists(os.path.join(folder, stale)):
+                os.remove(os.path.join(folder, stale))
 
+        # the model's search, from the calibration bench's decks on the same draw
+        parameters, _ = calibration.extract_parameters(folder, float(environment["SIGNOFF_VDD"]))
+        parameters.thresholds = extract_thresholds(folder)
+        model = Mixer(parameters).calibrate()
+        model_cpu = cpu_seconds() - start
+
+        # the logic on transistors
+        log = mixer_deck.run(deck(library, arguments.end), "cal_long", folder, own_stops=True)
+        cosim_cpu = cpu_seconds() - start - model_cpu
+        last = echoed(log, "last_time")[0][0]
         changes = read_vcd(os.path.join(folder, "cal_long.vcd"))
         searches = history(changes)
         for search in searches:
             dac, swap = search["key"]
             trials = " ".join(str(code) for code in search["trials"])
             print(f"lo_dc{dac} {'swapped' if swap == '1' else 'direct'}: {trials} -> {search['result']}")
-
-        final = changes[-1][1]
-        if final.get("done_d") != "1":
-            raise SimulationError(f"done not reached by {arguments.end:g} ns")
-        code1, code2 = code_of(final, 1), code_of(final, 2)
-        if code1 is None or code2 is None:
-            raise SimulationError("final selects are not one-hot")
-        results = {search["key"]: search["result"] for search in searches}
-        for dac, code in ((1, code1), (2, code2)):
-            if (dac, "0") not in results or (dac, "1") not in results:
-                raise SimulationError(f"lo_dc{dac}: a search is missing from the history")
-            if (results[(dac, "0")] + results[(dac, "1")] + 1) >> 1 != code:
-                raise SimulationError(f"lo_dc{dac}: the history does not give the final code {code}")
-
+        codes = stored_codes(searches, changes[-1][1])
         done = echoed(log, "done_s")[0][0]
         offset = echoed(log, "offset_v")[0][0]
-    except (SimulationError, OSError) as error:
+
+        # two-tone at the stored codes, as the calibration bench measures it, and at the model's if they differ
+        figures = calibration.transistor_figures(folder, codes["code1"], codes["code2"])
+        at_model = None
+        if (model["code1"], model["code2"]) != (codes["code1"], codes["code2"]):
+            model_folder = os.path.join(folder, "model_codes")
+            os.makedirs(model_folder, exist_ok=True)
+            at_model = calibration.transistor_figures(model_folder, model["code1"], model["code2"])
+    except (SimulationError, MeasurementError, OSError, KeyError, IndexError, ZeroDivisionError) as error:
         print(f"cal_long: {error}", file=sys.stderr)
-        if cpu is not None:
-            print(f"cal_long: ngspice used {cpu / 60:.1f} CPU-minutes", file=sys.stderr)
+        print(f"cal_long: ngspice used {(cpu_seconds() - start) / 60:.1f} CPU-minutes", file=sys.stderr)
         return 1
 
-    print(f"lo_dc1 = {code1}")
-    print(f"lo_dc2 = {code2}")
+    print(f"run = {folder}")
+    print(f"{'search':<18}{'transistors':>12}{'model':>8}")
+    for name in ("direct2", "swapped2", "code2", "direct1", "swapped1", "code1"):
+        print(f"{name:<18}{codes[name]:>12}{model[name]:>8}")
+    print(f"simulated_us = {last / 1e-6:.3f}")
     print(f"done_us = {done / 1e-6:.4g}")
-    print(f"offset_mv = {1e3 * offset:.4g}")
+    print(f"offset_after_done_mv = {1e3 * offset:.4g}")
+    print(f"offset_at_codes_mv = {figures['offset_mv']:.4g}")
+    print(f"iip2_at_codes_dbm = {figures['iip2_tr_dbm']:.4g}")
+    print(f"gain_at_codes_db = {figures['gain_db']:.4g}")
+    if at_model:
+        print(f"offset_at_model_codes_mv = {at_model['offset_mv']:.4g}")
+        print(f"iip2_at_model_codes_dbm = {at_model['iip2_tr_dbm']:.4g}")
+    print(f"cpu_minutes_model = {model_cpu / 60:.1f}")
+    print(f"cpu_minutes_cosim = {cosim_cpu / 60:.1f}")
+    print(f"cpu_minutes = {(cpu_seconds() - start) / 60:.1f}")
     return 0
 
 

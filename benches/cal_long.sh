@@ -1,13 +1,24 @@
 #!/usr/bin/env bash
-# Transistor-level calibration of the whole mixer at typ, with mixer_cal in d_cosim (make cal-long)
+# Transistor-level calibration of the whole mixer with mixer_cal in d_cosim (make cal-long)
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
-work=${SIGNOFF_DIR:-$root/build/cal_long}
+work=$root/build/cal_long
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PDK=ihp-sg13g2
 
-for tool in ngspice python3; do
+corner=slow_cold
+sample=1
+while (( $# )); do
+    case $1 in
+        --corner) corner=${2:?}; shift 2 ;;
+        --sample) sample=${2:?}; shift 2 ;;
+        *) echo "cal_long: unknown argument $1" >&2; exit 1 ;;
+    esac
+done
+[[ $sample =~ ^[0-9]+$ ]] || { echo "cal_long: the sample is a whole number, 0 for nominal devices" >&2; exit 1; }
+
+for tool in signoff ngspice python3; do
     command -v "$tool" > /dev/null || { echo "cal_long: $tool not found" >&2; exit 1; }
 done
 for cell in mixer_core lo_bias lo_dac input_swap comparator; do
@@ -16,10 +27,11 @@ done
 
 bash "$root/scripts/build_cosim.sh"
 
-# ngspice reads the kit's init file (the OSDI models) from the run folder, so HOME plays no part.
-mkdir -p "$work/init"
-cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$work/init/"
-export SPICE_USERINIT_DIR=$work/init
-export SIGNOFF_DIR=$work
+# draw runs
+# signoff writes each run folder's header (corner, mismatch, seed) and cells (extracted core). It takes
+# --samples 0 or at least 2, so sample 1 comes with an unused sample 2, which costs no simulation.
+samples=$(( sample == 0 ? 0 : (sample < 2 ? 2 : sample) ))
+cd "$root"
+signoff sim benches/cal_long.toml draw --corner "$corner" --samples "$samples" --out "$work"
 
-python3 "$root/benches/cal_long.py" "$@"
+python3 "$root/benches/cal_long.py" --runs "$work/spec/draw" --corner "$corner" --sample "$sample"
