@@ -30,18 +30,20 @@ the conversion, calibration and two-tone benches simulate. lo_bias, lo_dac, inpu
 comparator are schematic. "Model" marks a figure of the calibration model, whose parameters
 come from transistor runs of the whole mixer at the same corner and seed. The runs named are:
 
-- CI: `signoff run signoff/mixer.toml`, extracted core, in the clean-clone `.ci/run` of this tree;
+- CI: `signoff run signoff/mixer.toml`, extracted core, in the clean-clone `.ci/run` of commit 01771e4;
 - schematic: `signoff sim signoff/mixer.toml calibration conversion --schematic` at the three
   corners, five seeds each, which CI does not run. Its calibration runs still limited the
-  transient step to 1/64 of the LO period (see the design notes on the step).
+  transient step to 1/64 of the LO period (see the design notes on the step), and its model
+  figures come from the earlier model, before the terms of doc/model.md; they were not rerun.
 
 | Row (limit) | Extracted core, CI: worst, where | Schematic: worst, where | Source | Status |
 |---|---|---|---|---|
 | Conversion gain (at least 9 dB) | 9.32 dB, fast_hot (12.11 dB at slow_cold) | 10.58 dB, fast_hot | transistors | met |
 | Offset after calibration (at most 5 mV) | 2.31 mV, fast_hot seed 5 | 2.46 mV, typ seed 1 | transistors at the model's codes | met |
-| IIP2 after calibration (at least +30 dBm) | +39.9 dBm, fast_hot seed 2 | +44.3 dBm, fast_hot seed 4 | model | met |
-| IIP2 after calibration, stretch (at least +40 dBm) | +39.9 dBm, fast_hot seed 2 | +44.3 dBm | model | missed on the extraction, pending |
-| IIP2 model against transistors at codes 32 and 32 (at most 3 dB) | 12.9 dB (+19.4 against +32.4 dBm) | | model and transistors, typ | missed, pending |
+| IIP2 after calibration (at least +30 dBm) | +32.4 dBm, slow_cold seed 2 | +44.3 dBm, fast_hot seed 4 (earlier model) | model | met |
+| IIP2 after calibration, stretch (at least +40 dBm) | +32.4 dBm, slow_cold seed 2 | +44.3 dBm (earlier model) | model | missed, pending |
+| IIP2 model against transistors at codes 32 and 32 (at most 3 dB) | 1.95 dB (+30.4 against +32.4 dBm) | | model and transistors, typ | met |
+| Own row: IIP2 model against transistors after calibration (at most 3 dB) | 14.2 dB, fast_hot seed 2; 10 of 15 within 3 dB | | model and transistors | missed, pending |
 | Whole circuit, IIP2 after calibration, typ (at least +30 dBm) | +39.5 dBm | +40.7 dBm | transistors | met |
 | Whole circuit, IIP2 after calibration, every corner and seed (at least +30 dBm) | +33.4 dBm, slow_cold seed 1 | +36.2 dBm, slow_cold seed 1 | transistors | met |
 | Calibration time (at most 60 us) | 3.94 us | | Icarus, logic bench | met |
@@ -197,7 +199,9 @@ to 830 s to 340 to 440 s on the extracted core (design notes).
 from -10 to +10 mV and writes build/cal_model/records.csv. `make imd2-sweep` (CORNER and SAMPLES
 pick the run) writes the IMD2 phasor and the offset against LO_DC1 at two LO_DC2 codes, with the
 model's offset, IMD2 and IIP2 beside each point, and `make crossings` runs the corner crossings;
-neither runs in CI.
+neither runs in CI. `make cal-model` on the runs of the CI of commit 01771e4 (16 run folders,
+comparator offsets from -10 to +10 mV) gave a worst offset of 2.07 mV (fast_hot seed 2) and a
+worst model IIP2 after calibration of +31.9 dBm (slow_cold seed 3 with a -10 mV comparator offset).
 
 `make datasheet` writes `doc/datasheet.md` and its plots in `doc/img` from the last `signoff run
 signoff/mixer.toml` in `build/signoff/mixer`, together with the IMD2 sweep of `make imd2-sweep`.

@@ -28,23 +28,24 @@ phrase is left out here and the Source column names the netlist instead.
 |---|---|---|---|---|---|
 | Conversion voltage gain, RF port to differential baseband, extracted core | at least 9 dB | 9.317 dB | fast_hot | transistors, extracted core | met |
 | Differential output offset after calibration, transistors at the model's codes, 5% load imbalance and mismatch | at most 5 mV | 2.3106 mV | fast_hot seed 5 | transistors, extracted core | met |
-| IIP2 after calibration, model, 5% load imbalance and mismatch | at least 30 dBm | 39.858 dBm | fast_hot seed 2 | model, extracted core | met |
-| IIP2 of the model against the extracted transistors at the mid codes, before calibration | at most 3 dB | 12.949 dB | typ | model and transistors, extracted core | missed, pending |
+| IIP2 after calibration, model, 5% load imbalance and mismatch | at least 30 dBm | 32.395 dBm | slow_cold seed 2 | model, extracted core | met |
+| IIP2 of the model against the extracted transistors at the mid codes, before calibration | at most 3 dB | 1.9535 dB | typ | model and transistors, extracted core | met |
 | Calibration done after enable, 20 MHz clock, logic bench | at most 60 us | 3.937 us | typ | RTL in Icarus | met |
 | Baseband -3 dB bandwidth, transistors | at least 40 MHz | 50.842 MHz | slow_cold | transistors, extracted core | met |
 | Supply power while active, transistors | at most 9 mW | 3.0335 mW | typ | transistors, extracted core | met |
 | Load imbalance (R_LP - R_LM) / R_L as drawn, the condition of the offset and IIP2 rows | at least 4.9, at most 5.1 % | 4.9998 % | typ | transistors, extracted core | met |
-| IIP2 after calibration, model, 5% load imbalance and mismatch (stretch) | at least 40 dBm | 39.858 dBm | fast_hot seed 2 | model, extracted core | missed (stretch) |
+| IIP2 after calibration, model, 5% load imbalance and mismatch (stretch) | at least 40 dBm | 32.395 dBm | slow_cold seed 2 | model, extracted core | missed (stretch) |
 | DSB noise figure at a 1 MHz output, estimate from .noise with the quad held in one state (stretch) | at most 12 dB | not measured |  | not measured | not measured (stretch) |
 | Whole circuit on transistors at the model's codes, nominal devices: IIP2 after calibration | at least 30 dBm | 39.46 dBm | typ | transistors, extracted core | met |
 | Whole circuit on transistors at the model's codes, every corner with mismatch: IIP2 after calibration | at least 30 dBm | 33.4 dBm | slow_cold seed 1 | transistors, extracted core | met |
 | Self-checking logic bench around the model: failed checks | at most 0 | 0 | typ | RTL in Icarus | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 | typ | RTL in Icarus | met |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 37.767 ns | typ | routed logic, OpenROAD flow | met |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 37.78 ns | typ | routed logic, OpenROAD flow | met |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.132 ns | typ | routed logic, OpenROAD flow | met |
 | Router and DRC violations of the routed logic | at most 0 | 0 | typ | routed logic, OpenROAD flow | met |
 | Least V_DS - V_DSAT of M_P and M_M over the conversion window (project row) | at least 50 mV | 56.647 mV | slow_cold | transistors, extracted core | met |
 | Conversion gain of the whole mixer at the calibrated codes, two-tone run (project row) | at least 9 dB | 9.143 dB | fast_hot seed 3 | transistors, extracted core | met |
+| IIP2 of the model against the transistors after calibration, at the model's codes, magnitude of the difference (project row) | at most 3 dB | 14.16 dB | fast_hot seed 2 | transistors, extracted core | missed, pending |
 | Change of I_M between RF_EN high and low, magnitude (project row) | at most 1 % | 1.8732 % | fast_hot seed 1 | transistors, extracted core | missed, pending |
 | Shift of the comparator's decision threshold inside the mixer when the LO runs, worst of both phases, direct and swapped (project row) | at most 0.5 mV | 0.23924 mV | typ | transistors, extracted core | met |
 
@@ -70,9 +71,9 @@ figures referred to the source read 4.1 to 4.4 dB lower.
 
 | Figure | Source | At the RF pin: worst, where | At the source's available power: worst, where |
 |---|---|---|---|
-| IIP2 after calibration | model | +39.9 dBm, fast_hot seed 2 | +35.5 dBm, fast_hot seed 2 |
+| IIP2 after calibration | model | +32.4 dBm, slow_cold seed 2 | +28.2 dBm, slow_cold seed 2 |
 | IIP2 after calibration | transistors | +33.4 dBm, slow_cold seed 1 | +29.3 dBm, slow_cold seed 1 |
-| IIP2 at codes 32 and 32 | model | +19.4 dBm, typ | +15.2 dBm, typ |
+| IIP2 at codes 32 and 32 | model | +30.4 dBm, typ | +26.2 dBm, typ |
 | IIP2 at codes 32 and 32 | transistors | +32.4 dBm, typ | +28.1 dBm, typ |
 
 ## Pins
@@ -156,15 +157,15 @@ codes.
 |---|---|---|---|---|---|---|
 | typ | 42 | 42 | 42 | 42 | 42 | 42 |
 | typ seed 1 | 41 | 42 | 42 | 43 | 43 | 43 |
-| typ seed 2 | 39 | 41 | 40 | 40 | 41 | 41 |
+| typ seed 2 | 39 | 40 | 40 | 40 | 41 | 41 |
 | typ seed 3 | 44 | 43 | 44 | 43 | 42 | 43 |
 | typ seed 4 | 41 | 42 | 42 | 42 | 43 | 43 |
-| typ seed 5 | 42 | 45 | 44 | 42 | 43 | 43 |
+| typ seed 5 | 42 | 45 | 44 | 41 | 43 | 42 |
 | slow_cold seed 1 | 44 | 45 | 45 | 46 | 46 | 46 |
 | slow_cold seed 2 | 41 | 43 | 42 | 42 | 44 | 43 |
 | slow_cold seed 3 | 47 | 47 | 47 | 46 | 45 | 46 |
 | slow_cold seed 4 | 43 | 45 | 44 | 45 | 47 | 46 |
-| slow_cold seed 5 | 45 | 47 | 46 | 46 | 47 | 47 |
+| slow_cold seed 5 | 45 | 48 | 47 | 45 | 47 | 46 |
 | fast_hot seed 1 | 39 | 41 | 40 | 41 | 41 | 41 |
 | fast_hot seed 2 | 37 | 39 | 38 | 39 | 40 | 40 |
 | fast_hot seed 3 | 42 | 41 | 42 | 40 | 40 | 40 |
@@ -197,11 +198,14 @@ The open items below are copied from `signoff/pending`, with the best figures re
 
 | Item | State |
 |---|---|
-| `mixer:spec:iip2_agreement` | 12.9 dB at typ on the extracted core (limit 3 dB): the model gives +19.4 dBm against +32.4 dBm on the transistors at codes 32 and 32; the model holds only the gm stage's IMD2 through term 1, and the switching pair adds IMD2 of its own (design notes, calibrated IIP2 floor); the model's term for it comes with the next issue |
 | `mixer:spec:i_m_shift` | 1.41 to 1.87% over the corners and seeds on the extracted core (limit 1%), 1.1 to 2.2% at the crossings on the schematic: with RF_EN low the outputs rise by 0.3 V and I_M follows them; three attempts recorded in the design notes (current injection 0.8 to 1.1% at the cost of IIP2, narrower switches 1.7%, a longer M_M 1.8%) |
-| `model-floor` | the model's calibrated IIP2 holds only the gm stage's IMD2 through the duty cycle, so its iip2_cal rows cannot fail for the reason that limits the transistors; the term for pair 2's change of share between the phases comes with the next issue |
 | `iip2-floor-extracted` | the calibrated IIP2 on the transistors clears +36 dBm at every corner and seed on the schematic (worst +36.2 dBm) but not on the extracted core (worst +33.4 dBm, slow_cold seed 1); the specification's +30 dBm holds on both |
 | `crossing-vds-margin` | M_P's V_DS - V_DSAT is 27 mV at ss, 85 C, 1.14 V with R and C high (project row, at least 50 mV; make crossings, schematic): the DAC window follows the supply, not M_P's V_DSAT; not mended yet |
-| `iip2-cal-stretch` | stretch, model: +39.9 dBm at fast_hot seed 2 on the extracted core (limit +40 dBm); the model's figure, which the next issue's model term will change |
+| `iip2-cal-stretch` | stretch, model: the model's calibrated IIP2 now carries the switches' own product and the small-signal split (doc/model.md), so it follows the transistors; the worst figure over the corners and seeds is in the CI run's table, the limit +40 dBm is missed where the transistors are under it (transistors at worst +33.4 dBm, slow_cold seed 1, extracted core) |
 | `nf-dsb-stretch` | stretch: the DSB noise-figure estimate groups the noise by the schematic's device names, so it runs on the schematic only (make noise): 12.9 dB at typ, 12.3 dB at slow_cold and 13.7 dB at fast_hot (limit 12 dB), mostly the gate networks' noise through the duty cycle; the stretch row reads not measured on the extracted core |
-| `ci-time` | a clean-clone .ci/run took 42 minutes on 8 cores (2518 s wall, 206 CPU-minutes; aim 30): 18 calibration-type runs on the extracted core at 9 to 14 minutes each, the last of them the planted DAC fault's rerun; next steps are single-finger switch units (fewer devices, and 30 mV more drain margin on the schematic) and shorter transients |
+| `cmp-clock-gate` | CMP_CLK is clk AND cmp_en (a kit AND gate in the cal-long deck, as the plan draws it outside the logic block); cmp_en changes just after a rising clock edge while clk is high, so the first and last CMP_CLK pulses are cut short, the last one to a runt of a few hundred ps; the decision of that pulse is never read, but a latch-based clock gate inside mixer_control would remove it; not built yet |
+| `mixer:spec:iip2_model_cal` | the model against the transistors after calibration misses 3 dB at some corners and seeds: 6.7 dB at fast_hot with nominal devices in a scratch run (model +43.9 against +37.1 dBm), 1.6 and 0.8 dB at typ and slow_cold; the model's two IMD2 terms nearly cancel at the calibrated codes, so a small error in either moves the sum by several dB; one attempt (the two-term model) recorded in the design notes |
+| `imd2-settling` | the transistor IMD2 at the calibrated codes drifts with the time since the LO started (20.5, 24.5 and 26.1 uV with the tones at 100, 200 and 300 ns, typ, extracted core), so the transistor IIP2 figures carry about 1 dB of settling; the bias that settles over hundreds of nanoseconds is not found yet |
+| `decision-settle` | each search decision leaves one 50 ns clock cycle for the new code to settle at the comparator; with a 10 to 15 ns time constant in the DAC and gate bias a 16-code step lags by 0.8 to 1.8 codes at slow_cold (review finding 26, worked by hand, not simulated); a settle count for each decision is not built yet |
+| `model-offset-step` | at slow_cold sample 1 on the extracted core the model's offset moves 1.47 mV per LO_DC1 code where the transistors move 0.58 mV (make cal-long), so the logic stored LO_DC1 = 47 where the model's search gives 46; a likely cause is that the phase-1 output levels are read 40 ns after each code step while a slower bias still settles (at typ seed 1 the level of the state at codes 36 and 52 still moved by about 1.5 mV between 30 ns and its window); not mended yet |
+| `ci-time` | the clean-clone .ci/run of 9a7e50a took 1935 s (32.3 minutes) on 8 cores, with a 60 CPU-minute cal-long run on one core for the first part of it; e60c955, before the model's new parameter runs, took 1522 s; the calibration bench's parameter transient grew from 500 to 675 ns and its runs from 340 to 440 s to 500 to 535 s, and the planted DAC fault's single rerun took 536 s after the spec runs; next steps: a shorter parameter transient (the phase-1 injection windows back to 40 ns with the tail fit) and a fault row on a shorter bench |
