@@ -71,12 +71,16 @@ def phasor(time, values, frequency, start, stop):
     The window must hold a whole number of periods of the tone, which keeps
     every other tone on the same grid out of the result.
     """
-    periods = (stop - start) * frequency
-    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
-        raise MeasurementError(f"window of {stop - start:g} s holds {periods:g} periods of {frequency:g} Hz")
+    _whole_periods(frequency, start, stop)
     samples, step = window(time, values, start, stop)
     instants = start + step * np.arange(len(samples))
     return complex(2.0 * np.mean(samples * np.exp(-2j * math.pi * frequency * instants)))
+
+
+def _whole_periods(frequency, start, stop):
+    periods = (stop - start) * frequency
+    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
+        raise MeasurementError(f"window of {stop - start:g} s holds {periods:g} periods of {frequency:g} Hz")
 
 
 def _step(time):
@@ -97,9 +101,7 @@ def phasor_on_tail(time, values, frequency, start, stop):
     exponential, whose time constant is the one of TAIL_TIME_CONSTANTS that leaves the least
     residual. A plain phasor would take part of the tail for the tone.
     """
-    periods = (stop - start) * frequency
-    if abs(periods - round(periods)) > 1e-6 * max(1.0, periods) or round(periods) < 1:
-        raise MeasurementError(f"window of {stop - start:g} s holds {periods:g} periods of {frequency:g} Hz")
+    _whole_periods(frequency, start, stop)
     samples, step = window(time, values, start, stop)
     elapsed = step * np.arange(len(samples))
     angle = 2 * math.pi * frequency * (start + elapsed)

@@ -27,9 +27,9 @@ STATES = {
 }
 PARAMETER_END = 675
 TONE_START = 275
-TONE_END = 415
+TONE_END = STATES["switching"][0]
 INJECTION = 50e-6          # amplitude of the 20 MHz current into DP (A)
-INJECTION_END = 275
+INJECTION_END = TONE_START
 INJECTED = ("phase1_low", "phase1_pair2", "phase1_high")
 RF_INJECTION = 300e-6      # amplitude of each RF current into DP, near M_P's own (A)
 SWITCHING_TONES = (F2, F2 + (F2 - F1))
