@@ -124,7 +124,7 @@ def schedule(ramps):
 
 
 def ramp_deck(rf_en, lo, codes, ramps):
-    """One phase, direct then swapped; ramps[swap] holds the injected current for each recorded edge."""
+    """One phase in the swap states of ramps, direct first; ramps[swap] holds the injected current for each recorded edge."""
     cycles = schedule(ramps)
     end = FIRST_EDGE + PERIOD * len(cycles)
 
@@ -140,11 +140,11 @@ def ramp_deck(rf_en, lo, codes, ramps):
         else:
             points.append(f"0 {current:.6g}")
     injection = f"pwl({' '.join(points)})"
-    if (1, None) in cycles:
+    if 0 in ramps and 1 in ramps:
         swap_time = (FIRST_EDGE + PERIOD * (cycles.index((1, None)) - 1) + INJECTION_DELAY) * NS
         swap_source = pwl_source("swap", "swap", [(0, 0), (swap_time, 1)])
     else:
-        swap_source = "Vswap swap 0 0"
+        swap_source = pwl_source("swap", "swap", [(0, min(ramps))])
 
     # readings: the output difference over the window around each edge, OUT just before the next one
     reads = []
@@ -188,9 +188,18 @@ echo "bench done"
 
 # reading the decisions
 
-def deck_name(stage, rf_en):
+def decks(stage):
+    """(RF_EN, swap states, deck name) of each deck of one stage.
+
+    The LO stage runs one deck for each state, side by side, because its 1/32-period time step
+    makes it the longest run of the bench. The other stages take both swap states in one deck.
+    """
     prefix = "threshold" if stage == "fine" else f"threshold_{stage}"
-    return f"{prefix}_p{2 - rf_en}"
+    swaps = STAGES[stage][2]
+    if stage == "lo":
+        return [(rf_en, (swap,), f"{prefix}_p{2 - rf_en}_{'swapped' if swap else 'direct'}")
+                for rf_en in (0, 1) for swap in swaps]
+    return [(rf_en, swaps, f"{prefix}_p{2 - rf_en}") for rf_en in (0, 1)]
 
 
 def read_records(path):
@@ -253,8 +262,8 @@ def flip(rows, largest_gap):
 def read_thresholds(folder, stage="fine"):
     """{(rf_en, swap): threshold in V of V(INP) - V(INM)} from the two phase decks of one stage."""
     records = []
-    for rf_en in (0, 1):
-        records += read_records(os.path.join(folder, f"{deck_name(stage, rf_en)}.log"))
+    for _, _, name in decks(stage):
+        records += read_records(os.path.join(folder, f"{name}.log"))
     step, _, swaps = STAGES[stage]
     thresholds = {}
     for rf_en, swap in ((rf_en, swap) for rf_en in (0, 1) for swap in swaps):
@@ -316,16 +325,17 @@ def ramp(centre, step, span, offset, slope, swap):
 
 
 def run_stage(folder, stage, codes, centres, offsets, slopes):
-    """Both phase decks of one stage, side by side, then their thresholds."""
-    step, span, swaps = STAGES[stage]
+    """The decks of one stage, side by side, then their thresholds."""
+    step, span, _ = STAGES[stage]
     lo = stage == "lo"
 
-    def one(rf_en):
+    def one(deck):
+        rf_en, swaps, name = deck
         ramps = {swap: ramp(centres[(rf_en, swap)], step, span, offsets[rf_en], slopes[rf_en], swap)
                  for swap in swaps}
-        run(ramp_deck(rf_en, lo, codes, ramps), deck_name(stage, rf_en), folder)
-    with ThreadPoolExecutor(2) as pool:
-        list(pool.map(one, (0, 1)))
+        run(ramp_deck(rf_en, lo, codes, ramps), name, folder)
+    with ThreadPoolExecutor(len(decks(stage))) as pool:
+        list(pool.map(one, decks(stage)))
     return read_thresholds(folder, stage)
 
 

@@ -27,14 +27,14 @@ def decisions(rf_en, swap, level, first_cycle=3, count=12, reversed_polarity=Fal
 
 
 def write_logs(folder, thresholds=KNOWN, stage="fine", centres=None, **options):
-    for rf_en in (0, 1):
+    for rf_en, swaps, name in threshold.decks(stage):
         lines = ["Circuit: comparator threshold", f"supply {VDD}", "rail = 1.2"]
-        for swap in (0, 1):
+        for swap in swaps:
             centre = None if centres is None else centres[(rf_en, swap)]
             lines += decisions(rf_en, swap, thresholds[(rf_en, swap)], first_cycle=3 + 20 * swap, centre=centre,
                                **options)
         lines.append("bench done")
-        (folder / f"{threshold.deck_name(stage, rf_en)}.log").write_text("\n".join(lines) + "\n")
+        (folder / f"{name}.log").write_text("\n".join(lines) + "\n")
 
 
 # reading known flips
@@ -64,6 +64,32 @@ def test_lo_stage_reads_its_own_logs(tmp_path):
     found = threshold.read_thresholds(tmp_path, "lo")
     for state, level in shifted.items():
         assert found[state] == pytest.approx(level, abs=1e-6)
+
+
+def test_lo_stage_runs_one_deck_for_each_state():
+    found = [(rf_en, swaps) for rf_en, swaps, _ in threshold.decks("lo")]
+    assert sorted(found) == [(0, (0,)), (0, (1,)), (1, (0,)), (1, (1,))]
+    assert [swaps for _, swaps, _ in threshold.decks("fine")] == [(0, 1), (0, 1)]
+    assert len({name for _, _, name in threshold.decks("lo")}) == 4
+
+
+def test_missing_lo_deck_fails(tmp_path):
+    write_logs(tmp_path, stage="lo")
+    (tmp_path / "threshold_lo_p1_swapped.log").unlink()
+    with pytest.raises(SimulationError, match="no log"):
+        threshold.read_thresholds(tmp_path, "lo")
+
+
+def test_swapped_deck_holds_the_swap_high(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{variable}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(variable, str(path))
+    swapped = threshold.ramp_deck(1, True, (32, 32), {1: [1e-6, 2e-6]})
+    direct = threshold.ramp_deck(1, True, (32, 32), {0: [1e-6, 2e-6]})
+    assert re.search(r"^Vswap swap 0 \{vdd\}$", swapped, re.M)
+    assert re.search(r"^Vswap swap 0 0$", direct, re.M)
+    assert "let cycle = 3\nwhile cycle <= 4" in swapped
 
 
 def test_offset_and_residual_figures():
