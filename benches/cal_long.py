@@ -33,11 +33,14 @@ PERIOD = 50
 FIRST_EDGE = 25
 RESET_RELEASE = 112.5     # in a low phase, clear of both edges
 CAL_START = 262.5
-END = 6000
+END = 7500                # done comes near 6.6 us at the RTL's defaults
 OFFSET_WINDOW = 100
 MARGIN = 20
 STEP = "5p"
 MAX_STEP = "6.64p"        # 1/64 of the LO period
+
+# VCD time units in seconds
+TIME_UNITS = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 
 
 def deck(library, end):
@@ -123,23 +126,43 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def vcd_timescale(tokens):
+    """Seconds per time step from the words of a $timescale statement, such as ['1', 'ps'] or ['10fs']."""
+    text = "".join(tokens)
+    number = text.rstrip("munpfs")
+    unit = text[len(number):]
+    if number not in ("1", "10", "100") or unit not in TIME_UNITS:
+        raise SimulationError(f"VCD timescale '{' '.join(tokens)}' not understood")
+    return int(number) * TIME_UNITS[unit]
+
+
 def read_vcd(path):
     """Changes of every signal as (time in s, {name: level}) with the levels after each time."""
     names = {}
     levels = {}
     changes = []
     time = None
+    scale = None
+    timescale = None
     with open(path) as handle:
         for line in handle:
             fields = line.split()
             if not fields:
                 continue
-            if fields[0] == "$var":
+            if timescale is not None or fields[0] == "$timescale":
+                # the statement may spread over several lines
+                timescale = (timescale or []) + [field for field in fields if field != "$timescale"]
+                if "$end" in timescale:
+                    scale = vcd_timescale(timescale[:timescale.index("$end")])
+                    timescale = None
+            elif fields[0] == "$var":
                 names[fields[3]] = fields[4]
             elif fields[0].startswith("#"):
+                if scale is None:
+                    raise SimulationError(f"{path} has no $timescale ahead of its first time")
                 if time is not None:
                     changes.append((time, dict(levels)))
-                time = int(fields[0][1:]) * 1e-15
+                time = int(fields[0][1:]) * scale
             elif fields[0][0] in "01xXzZ" and fields[0][1:] in names:
                 levels[names[fields[0][1:]]] = fields[0][0]
     if time is not None:
@@ -174,7 +197,8 @@ def history(changes):
     """Trial codes of each search and the code it decided, in the order of the searches."""
     searches = []
     for time, levels in clock_samples(changes):
-        if levels.get("rst_d", "1") == "0" or levels.get("cmpen_d") != "1":
+        # cmp_en follows busy half a cycle later, so it is still high at the edge after the last read.
+        if levels.get("rst_d", "1") == "0" or levels.get("busy_d") != "1":
             continue
         code1, code2 = code_of(levels, 1), code_of(levels, 2)
         if code1 is None or code2 is None:

@@ -199,18 +199,27 @@ the routed logic top, mixer_control.
        still lags by 0.8 to 1.8 codes at the decision, with the same sign direct and swapped, so
        the average keeps it.
      - moderate
-     - Not changed yet. A settle count for each decision in mixer_cal would cost about 3.7 us of
-       the 60 us. Listed in ``signoff/pending`` (decision-settle).
-     - ``make cal-long`` compares the logic's codes with the model's at the worst corner and seed.
+     - mixer_cal gives each trial code, the first of each search included, DECISION_SETTLE_CYCLES
+       clock edges (3 by default, 150 ns) before the comparator edge whose decision it reads at the
+       next edge. A calibration takes 6.34 us instead of 3.94 us (logic bench), against the
+       specification's 60 us.
+     - The ``logic`` bench, whose comparator sees the codes, swap and rf_en as they stood 2.5 cycles
+       before each CMP_CLK edge, so a decision read one edge early is taken on the previous trial.
+       It also counts every decision read on inputs that had not stood for three edges, the first of
+       each search apart. ``make cal-long`` has not been rerun with the settle count.
    * - 27
      - CMP_CLK is clk gated by cmp_en outside the routed block. cmp_en changes just after a rising
        edge while clk is high, so the last CMP_CLK pulse is a runt, and a logic bench whose
        comparator answers from the present code cannot see a decision read one edge early.
      - moderate
-     - Not changed yet: a latch-based clock gate from the kit (sg13g2_lgcp_1) inside
-       mixer_control, and a comparator model in the logic bench that decides at each CMP_CLK edge.
-       Listed in ``signoff/pending`` (cmp-clock-gate).
-     - The logic bench once the gate is in the block.
+     - mixer_control retimes cmp_en to a falling-edge flop, so cmp_en moves only while clk is low
+       and the AND gate outside passes whole clock pulses. A falling-edge flop was chosen over a
+       latch-based gate because the flow and d_cosim treat it as an ordinary flop. A reset asserted
+       while clk is high still ends the pulse in progress, and no decision is read then.
+     - The ``logic`` bench, whose comparator decides at each rising edge of clk AND cmp_en, with
+       cmp_en 1 ns late as at a real output. It fails on any CMP_CLK pulse shorter than half a clock
+       period outside reset. ``flow`` times the half-cycle path and checks that cmp_en moves only
+       after the falling edge.
    * - 28
      - Z_DP is a plane through (36, 32), (52, 32) and (36, 52), and the calibrated codes lie
        outside that triangle (40 to 45 and beyond with mismatch), where a cross term that is zero

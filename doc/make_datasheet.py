@@ -39,8 +39,6 @@ CMIM_EDGE_F_PER_UM = 40e-18
 
 # mixer_cal: two synchroniser flops, then the edge that IDLE acts on
 SYNC_CYCLES = 3
-# a decision is one SETTLE and one COMPARE cycle
-DECISION_CYCLES = 2
 
 # figure (or bench) -> what produced it
 SOURCES = {
@@ -49,6 +47,7 @@ SOURCES = {
     "conversion": "transistors",
     "calibration": "transistors",
     "threshold": "transistors",
+    "trim": "transistors",
     "noise": "transistors, .noise estimate",
     "logic": "RTL in Icarus",
     "flow": "routed logic, OpenROAD flow",
@@ -296,17 +295,18 @@ def bench_loads(path):
 
 
 def calibration_schedule(rtl_path, bench_path):
-    """Phases of mixer_cal as (name, rf_en, swap, cycles), and the clock period (s)."""
+    """Phases of mixer_cal as (name, rf_en, swap, cycles), the clock period (s) and the settle cycles of a decision."""
     rtl = read_text(rtl_path, "calibration RTL")
     parameters = dict(re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", rtl))
     width = re.search(r"output\s+logic\s+\[(\d+):0\]\s+lo_dc1\b", rtl)
     period = re.search(r"localparam\s+real\s+CLOCK_PERIOD\s*=\s*([\d.]+)\s*;", read_text(bench_path, "logic testbench"))
-    names = ("SETTLE_CYCLES", "SWAP_SETTLE_CYCLES", "RF_SETTLE_CYCLES")
+    names = ("SETTLE_CYCLES", "SWAP_SETTLE_CYCLES", "RF_SETTLE_CYCLES", "DECISION_SETTLE_CYCLES")
     if not width or not period or any(name not in parameters for name in names):
         raise DatasheetError(f"cannot read {', '.join(names)}, the code width or the clock period "
                              f"from {rtl_path} and {bench_path}")
-    settle, swap_settle, rf_settle = (int(parameters[name]) for name in names)
-    search = DECISION_CYCLES * (int(width.group(1)) + 1)
+    settle, swap_settle, rf_settle, decision_settle = (int(parameters[name]) for name in names)
+    # a decision is DECISION_SETTLE_CYCLES in SETTLE and one in COMPARE
+    search = (decision_settle + 1) * (int(width.group(1)) + 1)
     phases = [
         ("cal_en synchronised, codes set to 32", 0, 0, SYNC_CYCLES),
         ("settle with M_P off", 0, 0, settle),
@@ -318,7 +318,7 @@ def calibration_schedule(rtl_path, bench_path):
         ("settle after the swap", 1, 1, swap_settle),
         ("LO_DC1 search, swapped; LO_DC1 stored, done", 1, 1, search),
     ]
-    return phases, float(period.group(1)) * 1e-9
+    return phases, float(period.group(1)) * 1e-9, decision_settle
 
 
 def check_cal_time(cycles, period, cal_time_us):
@@ -372,8 +372,8 @@ class Run:
         self.sweep_folder = sweep
         self.sweep, self.sweep_model = read_sweep(sweep)
         self.sweep_kind = netlist_kind(sweep)
-        self.phases, self.period = calibration_schedule(os.path.join(root, "rtl", "mixer_cal.sv"),
-                                                        os.path.join(root, "tb", "mixer_cal_tb.sv"))
+        self.phases, self.period, self.decision_settle = calibration_schedule(
+            os.path.join(root, "rtl", "mixer_cal.sv"), os.path.join(root, "tb", "mixer_cal_tb.sv"))
         self.cal_time_us, _ = self.single("cal_time")
         self.cal_total_us = check_cal_time(sum(phase[3] for phase in self.phases), self.period, self.cal_time_us)
         self.loads = bench_loads(os.path.join(root, "benches", "conversion.sp"))
@@ -763,7 +763,7 @@ strings.
 A rising edge of cal_en starts the calibration, which runs on the {clock_mhz:.0f} MHz clock. mixer_cal
 sets both codes to 32 and lowers rf_en, so M_P carries no current, and searches LO_DC2 by successive
 approximation, once direct and once with the comparator's inputs swapped. Each of the six decisions of a
-search gives the new code two cycles to settle before the comparator is read. The stored code is the
+search gives the new code {data.decision_settle} cycles to settle before the comparator is read. The stored code is the
 average of the two searches rounded half up, which cancels the comparator's own offset. rf_en then rises,
 and after M_P's bias has settled LO_DC1 is searched the same way. done rises with the stored LO_DC1. Later
 levels of cal_en are ignored, and the codes hold until the next rising edge or a reset.

@@ -27,3 +27,6 @@ set_input_delay -clock clk -min 1.0 $inputs
 # The DACs and the RF switch have the rest of the settle cycle.
 set_output_delay -clock clk -max 10.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# cmp_en gates CMP_CLK outside the block, so it may only move after the falling edge.
+set_output_delay -clock clk -clock_fall -min 0.0 -add_delay [get_ports cmp_en]

@@ -1,13 +1,16 @@
 // Start-up calibration of the mixer's DC offset and IMD2 through the duty-cycle codes lo_dc2 and lo_dc1.
 // A rising edge of cal_en turns off the RF-side current and searches lo_dc2 by successive approximation,
 // then turns the current back on and searches lo_dc1 the same way, each search once direct and once with
-// the comparator inputs swapped. We store the rounded average of the two codes, which cancels the
-// comparator's offset, and hold the codes and done until the next rising edge of cal_en or a reset.
+// the comparator inputs swapped. Each trial code gets DECISION_SETTLE_CYCLES clock edges to settle at the
+// comparator, and the decision of the last of them is read at the next edge. We store the rounded average
+// of the direct and swapped codes, which cancels the comparator's offset, and hold the codes and done
+// until the next rising edge of cal_en or a reset.
 
 module mixer_cal #(
-    parameter int SETTLE_CYCLES      = 8,
-    parameter int SWAP_SETTLE_CYCLES = 2,
-    parameter int RF_SETTLE_CYCLES   = 16
+    parameter int SETTLE_CYCLES          = 8,
+    parameter int SWAP_SETTLE_CYCLES     = 2,
+    parameter int RF_SETTLE_CYCLES       = 16,
+    parameter int DECISION_SETTLE_CYCLES = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -22,12 +25,20 @@ module mixer_cal #(
     output logic       done
 );
 
-    localparam logic [5:0] MID_CODE = 6'd32;
-    localparam int LONGEST_PAUSE = SETTLE_CYCLES > RF_SETTLE_CYCLES
-                                 ? (SETTLE_CYCLES > SWAP_SETTLE_CYCLES ? SETTLE_CYCLES : SWAP_SETTLE_CYCLES)
-                                 : (RF_SETTLE_CYCLES > SWAP_SETTLE_CYCLES ? RF_SETTLE_CYCLES : SWAP_SETTLE_CYCLES);
+    function automatic int larger(input int first, input int second);
+        return first > second ? first : second;
+    endfunction
 
-    typedef logic [$clog2(LONGEST_PAUSE + 1) - 1:0] count_t;
+    localparam logic [5:0] MID_CODE = 6'd32;
+    localparam int LONGEST_COUNT = larger(larger(SETTLE_CYCLES, SWAP_SETTLE_CYCLES),
+                                          larger(RF_SETTLE_CYCLES, DECISION_SETTLE_CYCLES));
+
+    typedef logic [$clog2(LONGEST_COUNT + 1) - 1:0] count_t;
+
+    // Parameter check
+    if (DECISION_SETTLE_CYCLES < 1) begin : decision_settle_check
+        $error("mixer_cal: DECISION_SETTLE_CYCLES must be at least 1");
+    end
 
     typedef enum logic [1:0] {
         IDLE,
@@ -96,13 +107,18 @@ module mixer_cal #(
                         mask <= 6'b100000;
                         if (second_search) lo_dc1 <= MID_CODE;
                         else               lo_dc2 <= MID_CODE;
+                        count <= count_t'(DECISION_SETTLE_CYCLES - 1);
                         state <= SETTLE;
                     end else begin
                         count <= count - 1'b1;
                     end
                 end
 
-                SETTLE: state <= COMPARE;
+                // Let the trial settle at the comparator
+                SETTLE: begin
+                    if (count == '0) state <= COMPARE;
+                    else             count <= count - 1'b1;
+                end
 
                 // Read the decision, then apply the next trial or close the search
                 COMPARE: begin
@@ -110,6 +126,7 @@ module mixer_cal #(
                         if (second_search) lo_dc1 <= decided | (mask >> 1);
                         else               lo_dc2 <= decided | (mask >> 1);
                         mask  <= mask >> 1;
+                        count <= count_t'(DECISION_SETTLE_CYCLES - 1);
                         state <= SETTLE;
                     end else if (!swap) begin
                         direct_code <= decided;

@@ -5,8 +5,13 @@ module mixer_cal_tb;
 
     localparam real CLOCK_PERIOD   = 50.0;
     localparam real CMP_DELAY      = 3.0;
+    localparam real OUTPUT_DELAY   = 1.0;
     localparam int  TIMEOUT_CYCLES = 2000;
     localparam int  HOLD_CYCLES    = 200;
+    localparam int  SEARCHES       = 4;
+
+    // Clock edges that a new code needs before the comparator sees it
+    localparam int  PLANT_SETTLE_CYCLES = 3;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
@@ -88,34 +93,78 @@ module mixer_cal_tb;
         return value < 0.0 ? -value : value;
     endfunction
 
-    // Comparator
-    // It evaluates on the codes held through the cycle before its edge, so we take them at the falling edge.
-    logic [5:0] held_dc1;
-    logic [5:0] held_dc2;
-    logic       held_rf_en;
-    logic       held_swap;
-    logic       held_cmp_en = 1'b0;
-    logic       scramble = 1'b0;
-    int         scramble_state = 1;
+    // Comparator clock
+    // cmp_en reaches the kit AND gate a clock-to-output delay after the edge that moves it, so a cmp_en
+    // that changes while clk is high cuts a CMP_CLK pulse short here as it does on silicon.
+    wire cmp_en_pin;
+    wire cmp_clk;
+
+    assign #(OUTPUT_DELAY) cmp_en_pin = cmp_en;
+    assign cmp_clk = clk & cmp_en_pin;
+
+    // Settling of the DACs and the gate bias
+    // We sample the comparator's inputs at every falling edge, and the comparator sees the sample taken
+    // PLANT_SETTLE_CYCLES - 0.5 cycles before its edge, so a new code counts only from the
+    // PLANT_SETTLE_CYCLES-th edge after it. A decision read one edge earlier is one on the previous trial.
+    logic [13:0] sampled [PLANT_SETTLE_CYCLES];
+    logic [13:0] seen_inputs;
+    logic        seen_settled;
 
     always @(negedge clk) begin
-        held_dc1    = lo_dc1;
-        held_dc2    = lo_dc2;
-        held_rf_en  = rf_en;
-        held_swap   = swap;
-        held_cmp_en = cmp_en;
+        for (int i = PLANT_SETTLE_CYCLES - 1; i > 0; i--) sampled[i] = sampled[i - 1];
+        sampled[0]   = {lo_dc1, lo_dc2, rf_en, swap};
+        seen_inputs  = sampled[PLANT_SETTLE_CYCLES - 1];
+        seen_settled = 1'b1;
+        for (int i = 0; i < PLANT_SETTLE_CYCLES - 1; i++) if (sampled[i] !== seen_inputs) seen_settled = 1'b0;
+    end
+
+    // Comparator
+    // It latches at each rising edge of CMP_CLK and holds its decision until the next one. Each decision
+    // carries the inputs it was taken on and whether they had settled, for the checks on what the logic reads.
+    logic [13:0] decision_inputs = 'x;
+    logic        decision_settled = 1'b0;
+    logic        scramble = 1'b0;
+    int          scramble_state = 1;
+
+    always @(posedge cmp_clk) begin
+        real seen;
+        if (!scramble) begin
+            seen = output_uv(seen_inputs[13:8], seen_inputs[7:2], seen_inputs[1]);
+            if (seen_inputs[0]) seen = -seen;
+            seen = seen + cmp_offset_uv;
+            cmp              <= #(CMP_DELAY) (seen > 0.0);
+            decision_inputs  <= #(CMP_DELAY) seen_inputs;
+            decision_settled <= #(CMP_DELAY) seen_settled;
+        end
     end
 
     always @(posedge clk) begin
-        real seen;
         if (scramble) begin
             scramble_state = (scramble_state * 1103515245 + 12345) & 32'h7fffffff;
             cmp <= #(CMP_DELAY) scramble_state[16];
-        end else if (held_cmp_en) begin
-            seen = output_uv(held_dc1, held_dc2, held_rf_en);
-            if (held_swap) seen = -seen;
-            seen = seen + cmp_offset_uv;
-            cmp <= #(CMP_DELAY) (seen > 0.0);
+        end
+    end
+
+    // CMP_CLK pulse widths
+    // A reset asserted while clk is high clears cmp_en at once and ends that pulse early. The logic reads
+    // no decision in reset, so we count such a pulse apart.
+    int  clock_runts = 0;
+    int  reset_cut_pulses = 0;
+    real cmp_clk_rise = 0.0;
+    real reset_fall = -1.0;
+
+    always @(negedge rst_n) reset_fall = $realtime;
+    always @(posedge cmp_clk) cmp_clk_rise = $realtime;
+
+    always @(negedge cmp_clk) begin
+        if ($realtime - cmp_clk_rise < CLOCK_PERIOD / 2.0 - 0.001) begin
+            if (rst_n === 1'b0 && reset_fall > cmp_clk_rise) begin
+                reset_cut_pulses++;
+            end else begin
+                clock_runts++;
+                if (clock_runts <= 5)
+                    $display("MISS  CMP_CLK pulse of %0.3f ns (at %0.1f ns)", $realtime - cmp_clk_rise, $realtime);
+            end
         end
     end
 
@@ -130,15 +179,68 @@ module mixer_cal_tb;
     always @(posedge busy) busy_rises++;
     always @(posedge done) done_time = $realtime;
 
+    // Decisions that the logic reads
+    // While busy, every edge that moves a code, swap, rf_en or done reads a decision, which must come from
+    // settled inputs equal to those that stood before the edge. The first read of each search is counted apart.
+    int  decision_misses = 0;
+    int  first_misses = 0;
+    int  decisions_read = 0;
+    int  searches_read = 0;
+    bit  search_opened = 1'b0;
+
+    always @(posedge clk) begin
+        logic [13:0] trial;
+        logic [13:0] inputs;
+        logic        settled;
+        logic        was_busy;
+        logic        was_done;
+        logic        moved;
+        trial    = {lo_dc1, lo_dc2, rf_en, swap};
+        inputs   = decision_inputs;
+        settled  = decision_settled;
+        was_busy = busy;
+        was_done = done;
+        #1;
+        moved = {lo_dc1, lo_dc2, rf_en, swap} !== trial || done !== was_done;
+        if (rst_n === 1'b1 && was_busy === 1'b1 && moved) begin
+            decisions_read++;
+            if (settled !== 1'b1 || inputs !== trial) begin
+                if (search_opened) first_misses++;
+                else               decision_misses++;
+                if (first_misses + decision_misses <= 5)
+                    $display("MISS  %sdecision read on %h, settled %b, with %h under trial (at %0.1f ns)",
+                             search_opened ? "first " : "", inputs, settled, trial, $realtime);
+            end
+            if (search_opened) searches_read++;
+            search_opened = swap !== trial[0] || rf_en !== trial[1];
+        end
+        if (rst_n === 1'b1 && was_busy === 1'b0 && busy === 1'b1) search_opened = 1'b1;
+        if (rst_n !== 1'b1) search_opened = 1'b0;
+    end
+
+    int searches_at_start = 0;
+
+    always @(posedge busy) searches_at_start = searches_read;
+
     // Flags agree and the selects are one-hot at every cycle
+    // cmp_en follows busy at the next falling edge.
     int flag_misses = 0;
     int select_misses = 0;
 
+    always @(negedge clk) begin
+        #1;
+        if (rst_n === 1'b1 && cmp_en !== busy) begin
+            flag_misses++;
+            if (flag_misses <= 5)
+                $display("MISS  busy %b cmp_en %b after the falling edge (at %0.1f ns)", busy, cmp_en, $realtime);
+        end
+    end
+
     always @(posedge clk) begin
         #1;
-        if (rst_n === 1'b1 && (cmp_en !== busy || (busy === 1'b1 && done !== 1'b0))) begin
+        if (rst_n === 1'b1 && busy === 1'b1 && done !== 1'b0) begin
             flag_misses++;
-            if (flag_misses <= 5) $display("MISS  busy %b cmp_en %b done %b (at %0.1f ns)", busy, cmp_en, done, $realtime);
+            if (flag_misses <= 5) $display("MISS  busy %b done %b (at %0.1f ns)", busy, done, $realtime);
         end
         if ((^{lo_dc1, lo_dc2}) === 1'bx) begin
             select_misses++;
@@ -186,6 +288,10 @@ module mixer_cal_tb;
             #1 finished = done === 1'b1 && busy === 1'b0;
         end
         check(finished, $sformatf("%s: done not raised within %0d cycles", name, TIMEOUT_CYCLES));
+        if (finished) begin
+            @(negedge clk);
+            #1;
+        end
     endtask
 
     // Final state against the plant
@@ -208,6 +314,8 @@ module mixer_cal_tb;
         check(rf_en === 1'b1 && cmp_en === 1'b0 && swap === 1'b0,
               $sformatf("%s: rf_en %b cmp_en %b swap %b at the end", name, rf_en, cmp_en, swap));
         check((^{lo_dc1, lo_dc2}) !== 1'bx, $sformatf("%s: unknown code", name));
+        check(searches_read - searches_at_start == SEARCHES,
+              $sformatf("%s: %0d searches, not %0d", name, searches_read - searches_at_start, SEARCHES));
         check(magnitude(real'(lo_dc2) - null2) <= 1.0,
               $sformatf("%s: lo_dc2 = %0d, null at %0.2f", name, lo_dc2, null2));
         check(magnitude(real'(lo_dc1) - null1) <= 1.0,
@@ -429,7 +537,15 @@ module mixer_cal_tb;
         end
         run_sequences();
 
-        failures += flag_misses + select_misses;
+        $display("%-5s CMP_CLK pulses of at least half a clock period (%0d shorter, %0d ended by reset)",
+                 clock_runts == 0 ? "pass" : "MISS", clock_runts, reset_cut_pulses);
+        $display("%-5s %0d decisions read on trial codes settled for %0d edges (%0d misses)",
+                 decision_misses + first_misses == 0 ? "pass" : "MISS", decisions_read, PLANT_SETTLE_CYCLES,
+                 decision_misses + first_misses);
+        $display("%-5s first decision of each of %0d searches after the settle count (%0d misses)",
+                 first_misses == 0 && searches_read > 0 ? "pass" : "MISS", searches_read, first_misses);
+        failures += flag_misses + select_misses + clock_runts + decision_misses + first_misses;
+        if (searches_read == 0) failures++;
         $display("cases = %0d", cases_run);
         $display("failures = %0d", failures);
         $display("cal_time_us = %0.3f", longest_us);

@@ -12,17 +12,21 @@ NAMES = ["clk_d", "rst_d", "calen_d", "cmp_d"] + [f"{net}_d" for net in cal_long
     + [f"{net}_d" for net in cal_long.SELECTS]
 
 
-def levels(code1, code2, rfen=1, swap=0, cmpen=1, done=0, cmp=0):
+def levels(code1, code2, rfen=1, swap=0, cmpen=1, done=0, cmp=0, busy=None):
+    busy = cmpen if busy is None else busy
     held = {"rst_d": "1", "calen_d": "1", "cmp_d": str(cmp), "rfen_d": str(rfen), "swap_d": str(swap),
-            "cmpen_d": str(cmpen), "busy_d": str(cmpen), "done_d": str(done)}
+            "cmpen_d": str(cmpen), "busy_d": str(busy), "done_d": str(done)}
     for dac, code in ((1, code1), (2, code2)):
         for net, level in zip(select_nets(dac), select_levels(code)):
             held[f"{net}_d"] = str(level)
     return held
 
 
-def search_cycles(dac, swap, below, other):
-    """Cycles of one successive approximation; below(code) is the comparator's 'offset negative'."""
+def search_cycles(dac, swap, below, other, settle=1):
+    """Cycles of one successive approximation; below(code) is the comparator's 'offset negative'.
+
+    Each trial holds for settle cycles with a stale decision, then one with the decision that is read.
+    """
     cycles = []
     code = 0
     for bit in range(5, -1, -1):
@@ -31,45 +35,50 @@ def search_cycles(dac, swap, below, other):
         cmp = swap if keep else 1 - swap
         codes = (trial, other) if dac == 1 else (other, trial)
         rfen = 1 if dac == 1 else 0
-        cycles.append(levels(*codes, rfen=rfen, swap=swap, cmp=1 - cmp))
+        cycles += [levels(*codes, rfen=rfen, swap=swap, cmp=1 - cmp) for _ in range(settle)]
         cycles.append(levels(*codes, rfen=rfen, swap=swap, cmp=cmp))
         if keep:
             code = trial
     return cycles, code
 
 
-def calibration_cycles(zero2, zero1, comparator_offset=2):
-    """Codes searched against offsets that cross zero at zero2 and zero1, direct and swapped."""
+def calibration_cycles(zero2, zero1, comparator_offset=2, settle=1, late_cmp_en=False):
+    """Codes searched against offsets that cross zero at zero2 and zero1, direct and swapped.
+
+    With late_cmp_en, cmp_en falls half a cycle after busy, as the falling-edge flop of mixer_control does.
+    """
     cycles = [levels(32, 32, cmpen=0, done=0)]
     results = {}
     code2 = 32
     for swap in (0, 1):
         shift = comparator_offset if swap else -comparator_offset
-        found, result = search_cycles(2, swap, lambda code: code <= zero2 + shift, 32)
+        found, result = search_cycles(2, swap, lambda code: code <= zero2 + shift, 32, settle)
         cycles += found
         results[f"{'swapped' if swap else 'direct'}2"] = result
     code2 = (results["direct2"] + results["swapped2"] + 1) >> 1
     for swap in (0, 1):
         shift = comparator_offset if swap else -comparator_offset
-        found, result = search_cycles(1, swap, lambda code: code <= zero1 + shift, code2)
+        found, result = search_cycles(1, swap, lambda code: code <= zero1 + shift, code2, settle)
         cycles += found
         results[f"{'swapped' if swap else 'direct'}1"] = result
     code1 = (results["direct1"] + results["swapped1"] + 1) >> 1
+    if late_cmp_en:
+        cycles.append(levels(code1, code2, cmpen=1, busy=0, done=1))
     cycles.append(levels(code1, code2, cmpen=0, done=1))
     results.update(code1=code1, code2=code2)
     return cycles, results
 
 
-def write_vcd(path, cycles, period_fs=50_000_000):
+def write_vcd(path, cycles, period=50_000_000, timescale="$timescale 1 fs $end"):
     identifiers = {name: f"n{index}" for index, name in enumerate(NAMES)}
-    lines = ["$timescale 1 fs $end"]
+    lines = timescale.split("\n") if timescale else []
     lines += [f"$var wire 1 {identifiers[name]} {name} $end" for name in NAMES]
     lines.append("$enddefinitions $end")
     for index, held in enumerate(cycles):
         # low phase, then the rising edge that samples these levels
-        lines.append(f"#{index * period_fs}")
+        lines.append(f"#{index * period}")
         lines += [f"{value}{identifiers[name]}" for name, value in held.items()] + [f"0{identifiers['clk_d']}"]
-        lines.append(f"#{index * period_fs + period_fs // 2}")
+        lines.append(f"#{index * period + period // 2}")
         lines.append(f"1{identifiers['clk_d']}")
     path.write_text("\n".join(lines) + "\n")
 
@@ -89,6 +98,29 @@ def test_known_searches_and_stored_codes(tmp_path):
     assert (codes["direct2"], codes["swapped2"], codes["code2"]) == (38, 42, 40)
     assert (codes["direct1"], codes["swapped1"], codes["code1"]) == (19, 23, 21)
     assert searches[0]["trials"] == [32, 48, 40, 36, 38, 39]
+
+
+def test_settle_cycles_and_late_cmp_en(tmp_path):
+    cycles, expected = calibration_cycles(zero2=40, zero1=21, settle=3, late_cmp_en=True)
+    searches, final = run_history(tmp_path, cycles)
+    assert cal_long.stored_codes(searches, final) == expected
+    assert [len(search["edges"]) for search in searches] == [24] * 4
+    assert searches[0]["trials"] == [32, 48, 40, 36, 38, 39]
+
+
+def test_timescale_is_read(tmp_path):
+    cycles, expected = calibration_cycles(zero2=40, zero1=21)
+    path = tmp_path / "cal_long.vcd"
+    write_vcd(path, cycles, period=50_000, timescale="$timescale\n 1ps\n$end")
+    changes = cal_long.read_vcd(path)
+    assert changes[1][0] == pytest.approx(25e-9)
+    assert cal_long.stored_codes(cal_long.history(changes), changes[-1][1]) == expected
+    write_vcd(path, cycles, timescale="")
+    with pytest.raises(SimulationError, match="timescale"):
+        cal_long.read_vcd(path)
+    write_vcd(path, cycles, timescale="$timescale 3 ps $end")
+    with pytest.raises(SimulationError, match="timescale"):
+        cal_long.read_vcd(path)
 
 
 def test_codes_are_not_swapped_between_searches(tmp_path):

@@ -106,7 +106,8 @@ def test_cmim_load():
 RTL = """module mixer_cal #(
     parameter int SETTLE_CYCLES      = 8,
     parameter int SWAP_SETTLE_CYCLES = 2,
-    parameter int RF_SETTLE_CYCLES   = 16
+    parameter int RF_SETTLE_CYCLES   = 16,
+    parameter int DECISION_SETTLE_CYCLES = 3
 ) (
     output logic [5:0] lo_dc1,
 """
@@ -116,13 +117,14 @@ BENCH = "    localparam real CLOCK_PERIOD   = 50.0;\n"
 def test_schedule_known_answer(tmp_path):
     (tmp_path / "rtl.sv").write_text(RTL)
     (tmp_path / "tb.sv").write_text(BENCH)
-    phases, period = sheet.calibration_schedule(str(tmp_path / "rtl.sv"), str(tmp_path / "tb.sv"))
+    phases, period, decision_settle = sheet.calibration_schedule(str(tmp_path / "rtl.sv"), str(tmp_path / "tb.sv"))
     assert period == pytest.approx(50e-9)
-    assert [phase[3] for phase in phases] == [3, 8, 12, 2, 12, 16, 12, 2, 12]
-    assert sheet.check_cal_time(79, period, 3.937) == pytest.approx(3.95)
-    for wrong in (3.85, 3.96, 7.9):
+    assert decision_settle == 3
+    assert [phase[3] for phase in phases] == [3, 8, 24, 2, 24, 16, 24, 2, 24]
+    assert sheet.check_cal_time(127, period, 6.337) == pytest.approx(6.35)
+    for wrong in (6.25, 6.36, 12.7):
         with pytest.raises(DatasheetError):
-            sheet.check_cal_time(79, period, wrong)
+            sheet.check_cal_time(127, period, wrong)
 
 
 def test_schedule_garbled_fails(tmp_path):
@@ -184,7 +186,7 @@ def wheres_of(spec, corners):
 
 def make_run(folder):
     specs, corners, _ = sheet.read_config(ROOT)
-    phases, period = sheet.calibration_schedule(os.path.join(ROOT, "rtl", "mixer_cal.sv"),
+    phases, period, _ = sheet.calibration_schedule(os.path.join(ROOT, "rtl", "mixer_cal.sv"),
                                                 os.path.join(ROOT, "tb", "mixer_cal_tb.sv"))
     cal_time = sum(phase[3] for phase in phases) * period * 1e6 - 0.013
     spec_dir = folder / "spec"
@@ -272,7 +274,7 @@ def test_datasheet_from_a_whole_run(tmp_path):
            f"+27.5 dBm, {sheet.seed_name(second)} |" in text
     assert "| typ | tt | typ | 1.20 V | 27 C | 2.50 mA | 3.00 mW |" in text
     assert "0.60 to 0.62 V DC" in text
-    assert "The 79 cycles take 3.95 us" in text
+    assert "The 127 cycles take 6.35 us" in text
     assert "transistors, extracted core | met |" in text
     assert "The dashed lines are the model's prediction" in text
     for name in ("conversion_gain.png", "calibration_codes.png", "imd2_sweep.png"):

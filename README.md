@@ -133,7 +133,7 @@ the balanced state.
 
 On a rising edge of cal_en, mixer_cal sets both codes to 32 and clears rf_en, which opens M_P's
 bias path and pulls its gate down. It searches LO_DC2 by successive approximation, six decisions
-of two 50 ns cycles each, first direct and then with the comparator's inputs swapped, and keeps
+of four 50 ns cycles each (three for the code to settle, one to read the comparator), first direct and then with the comparator's inputs swapped, and keeps
 the average of the two codes rounded half up. A bit is kept while V(OUTP) - V(OUTM) is still
 negative, which the logic reads as cmp XOR swap = 0. It then sets rf_en, waits 16 cycles for
 M_P's bias, and searches LO_DC1 the same way. The comparator's offset enters the direct and
@@ -150,10 +150,10 @@ are active low and one-hot in each group, as lo_dac expects.
 | clk | input | 1 | System clock, 20 MHz |
 | rst_n | input | 1 | Asynchronous reset, active low |
 | cal_en | input | 1 | A rising edge starts a calibration (synchronised inside, later levels ignored) |
-| cmp | input | 1 | Comparator decision (CMP_OUT), 1 when its INP is above INM |
+| cmp | input | 1 | Comparator decision (CMP_OUT), 1 when its INP is above INM, read at the clock edge after the DECISION_SETTLE_CYCLES-th CMP_CLK edge on each trial code |
 | rf_en | output | 1 | RF_EN of the mixer, low during the LO_DC2 search so that M_P carries no current |
 | swap | output | 1 | SWAP of input_swap, high in the second half of each search |
-| cmp_en | output | 1 | High while the comparator is clocked, equal to busy (CMP_CLK is clk gated by it) |
+| cmp_en | output | 1 | High while the comparator is clocked (CMP_CLK is clk AND cmp_en outside the block). It follows busy at the next falling edge of clk, so it moves only while clk is low and every CMP_CLK pulse is a whole clock pulse. A reset asserted while clk is high clears it at once and ends that pulse early |
 | busy | output | 1 | Calibration under way |
 | done | output | 1 | Codes stored, held until the next rising edge of cal_en or a reset |
 | LO1_CN | output | 8 | Coarse selects of the LO_DC1 DAC, LO1_CN[k] low when code bits 5:3 equal k |
@@ -170,8 +170,9 @@ mixer_cal with the same defaults:
 | SETTLE_CYCLES | 8 | Cycles from the start of a calibration, with both codes at 32 and rf_en low, to the first trial of the LO_DC2 search |
 | SWAP_SETTLE_CYCLES | 2 | Cycles between the direct and the swapped half of a search, for the swap's RC (7 ns at typ) and the code's return to 32 |
 | RF_SETTLE_CYCLES | 16 | Cycles after rf_en rises, for M_P's bias, before the LO_DC1 search |
+| DECISION_SETTLE_CYCLES | 3 | Clock edges from applying a trial code, the first of a search included, to the CMP_CLK edge whose decision the logic reads at the next edge. The default gives the DAC and gate bias (10 to 15 ns time constant) 150 ns to settle. At least 1 |
 
-At the defaults a calibration takes 3.94 us (logic bench).
+At the defaults a calibration takes 6.34 us (logic bench).
 
 ## Benches
 

@@ -255,6 +255,22 @@ It is now sized from the parameters.
 **Slow detailed routing.** The platform's routing tracks miss the cells' grid. Tracks at the
 cell pitch and a layer adjustment cut routing from 104 s to 57 s.
 
+**CMP_CLK pulse ended by reset.** With cmp_en moved to a falling-edge flop, the logic bench still
+saw one CMP_CLK pulse of 18 ns, in the sequence that asserts reset 17 ns into a high phase of clk.
+The flop's asynchronous reset clears cmp_en at once. No decision is read in reset, and a flop
+without that reset would leave cmp_en unknown until the first falling edge, which the reset test
+forbids. Fix: none in the logic. The bench counts a pulse that a reset ends apart from the runts
+that it fails on.
+
+**cmp_en high after the last decision.** On the falling edge, cmp_en is still high at the clock
+edge after the last decision. The cal-long parser picked its samples by cmp_en and would have
+counted a fifth search, so it now picks them by busy. The settle count also moved done to about
+6.6 us into the cal-long transient, past the transient's bound of 6 us, which is now 7.5 us.
+A unit test with cmp_en half a cycle late fails on the old parser, and a digital-only ngspice run
+of the d_cosim library showed the new timing. The reader of the deck's VCD now takes its time
+unit from the file, because ngspice picks it from the transient step. cal-long itself was not
+rerun.
+
 ## Calibration on transistors (cal-long)
 
 **Select lines scrambled in d_cosim.** One 37-bit output vector gave nonsense one-hot groups,
