@@ -23,7 +23,8 @@ from benches.mixer_deck import (RF_COPIES, SimulationError, bench_common, code_s
                                 mixer_instance, pwl_source, run)
 from model.mixer_model import HIGH, LOW, MID, Mixer  # noqa: E402
 from model.parameter_runs import (COPY_LEAD, INJECTION, INJECTION_END, NS, PARAMETER_END, RF_INJECTION, STATES,  # noqa: E402
-                                  SWITCHING_TONES, TONE_END, TONE_START, read_parameters, window)
+                                  SWITCHING_TONES, TONE_END, TONE_START, TRANSFER_END, read_parameters,
+                                  read_transfer, window)
 
 IMD2 = F2 - F1
 STEP = "5p"
@@ -206,6 +207,39 @@ echo "bench done"
 """
 
 
+def transfer_deck(code1, code2):
+    return f"""* calibration: Z_DP of the whole mixer at LO_DC1 = {code1}, LO_DC2 = {code2}
+{header()}
+{mixer_instance()}
+{code_sources([(0, code1)], [(0, code2)])}
+Vrfen rfen 0 {{vdd}}
+Vswap swap 0 0
+Vclk cmpclk 0 0
+{bench_common()}
+Rrf rf 0 50
+Binj 0 xmix.xcore.dp I={INJECTION:g}*sin(2*pi*{IMD2:.6g}*time)
+* KLU: the extracted core's floating resistor bodies give the default solver a poor pivot order
+.options method=gear klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outm)
+tran {STEP} {TRANSFER_END}n 0 {MAX_STEP}
+linearize v(outp) v(outm)
+wrdata transfer.txt v(outp) v(outm)
+echo "bench done"
+.endc
+.end
+"""
+
+
+def measure_transfer(folder, parameters, code1, code2):
+    """Z_DP at the codes where the model is judged, in place of the plane's value there."""
+    run(transfer_deck(code1, code2), "transfer", folder)
+    parameters.transfer[(code1, code2)] = read_transfer(os.path.join(folder, "transfer.txt"))
+
+
 def final_deck(code1, code2):
     return f"""* calibration: whole mixer at LO_DC1 = {code1}, LO_DC2 = {code2}
 {header()}
@@ -275,6 +309,8 @@ def main():
         figures = dict(extras)
         if arguments.codes:
             code1, code2 = (int(part) for part in arguments.codes.split(","))
+            figures["transfer_plane_ohm"] = abs(mixer.transfer_plane(code1, code2))
+            measure_transfer(folder, parameters, code1, code2)
             figures["iip2_model_dbm"] = mixer.iip2_dbm(code1, code2)
         else:
             # The search sees the comparator's own thresholds at this corner and seed, taken
@@ -286,8 +322,12 @@ def main():
             code1, code2 = result["code1"], result["code2"]
             figures.update({f"code_{name}": value for name, value in result.items() if name.startswith(("direct", "swapped"))})
             figures["iip2_uncal_model_dbm"] = mixer.iip2_dbm(MID, MID)
+            figures["iip2_cal_plane_dbm"] = mixer.iip2_dbm(code1, code2)
+            figures["transfer_plane_ohm"] = abs(mixer.transfer_plane(code1, code2))
+            measure_transfer(folder, parameters, code1, code2)
             figures["iip2_cal_dbm"] = mixer.iip2_dbm(code1, code2)
             figures["offset_model_mv"] = 1e3 * mixer.offset(code1, code2)
+        figures["transfer_ohm"] = abs(mixer.transfer(code1, code2))
         figures["lo_dc1"] = code1
         figures["lo_dc2"] = code2
         figures["i_p_ma"] = 1e3 * mixer.i_p

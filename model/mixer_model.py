@@ -29,6 +29,7 @@ class Parameters:
     gates: tuple           # a1, a2: M_P's gate voltage at f1 and f2 (V)
     rf_currents: tuple     # i1, i2: RF current at DP at f1 and f2 that the IF outputs of the tones imply (A)
     transfer: dict         # (LO_DC1, LO_DC2) -> DP to V(OUTP) - V(OUTM) at f2 - f1 (ohm), at the phase-1 points
+                           # and at any codes where it was measured on its own
     switching: complex     # the switches' own f2 - f1 output per conj(I1) I2 of RF current into DP (V/A^2)
     thresholds: dict = field(default_factory=dict)   # (rf_en, swap) -> comparator threshold (V)
 
@@ -108,12 +109,19 @@ class Mixer:
 
     # second-order intercept
     def transfer(self, code1, code2):
-        """Small-signal DP to output transimpedance at f2 - f1, planar in the two DAC voltages.
+        """Small-signal DP to output transimpedance at f2 - f1.
 
         It takes the place of term 1 at the IMD2 frequency. The switches split a small current
         at DP by their transconductances, not by their large-signal currents, and pair 2 and the
         output levels shift that split, so it is measured rather than taken from the duty cycles.
+        At codes where it was measured, that value stands. Elsewhere it is a plane in the two DAC
+        voltages through the three phase-1 points, which misses its curvature in LO_DC1.
         """
+        if (code1, code2) in self.p.transfer:
+            return self.p.transfer[(code1, code2)]
+        return self.transfer_plane(code1, code2)
+
+    def transfer_plane(self, code1, code2):
         p = self.p
         base = p.transfer[(LOW, MID)]
         along1 = (p.dac1[code1] - p.dac1[LOW]) / (p.dac1[HIGH] - p.dac1[LOW])

@@ -35,6 +35,10 @@ RF_INJECTION = 300e-6      # amplitude of each RF current into DP, near M_P's ow
 SWITCHING_TONES = (F2, F2 + (F2 - F1))
 COPY_LEAD = 20             # the replayed copy of M_P starts this long before the tones window (ns)
 
+# Z_DP alone at the codes where the model is judged: the 20 MHz test current with the codes held
+TRANSFER_END = 90
+TRANSFER_WINDOW = (40, 90)
+
 # values after the key on each line that the static deck echoes
 WIDTHS = {
     "dac": 5,
@@ -55,6 +59,13 @@ def lines(log, key):
         if len(row) != WIDTHS[key]:
             raise SimulationError(f"'{key}' line holds {len(row)} values instead of {WIDTHS[key]}")
     return rows
+
+
+def read_transfer(path):
+    """DP to V(OUTP) - V(OUTM) at f2 - f1 (ohm) from the waveform of one transfer run."""
+    time, outp, outm = read_wrdata(path, ["v(outp)", "v(outm)"])
+    response = phasor_on_tail(time, outp - outm, F2 - F1, *window(TRANSFER_WINDOW))
+    return response / (-1j * INJECTION)
 
 
 def read_parameters(folder, vdd):

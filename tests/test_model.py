@@ -124,6 +124,20 @@ def test_transfer_between_the_points():
         assert mixer.transfer(code1, code2) == pytest.approx(truth_transfer(code1, code2), abs=1e-9)
 
 
+def test_measured_transfer_stands_at_its_codes():
+    params = parameters()
+    measured = complex(-1.5, 0.8)
+    params.transfer[(44, 40)] = measured
+    mixer = Mixer(params)
+    assert mixer.transfer(44, 40) == measured
+    assert mixer.transfer_plane(44, 40) == pytest.approx(truth_transfer(44, 40), abs=1e-9)
+    assert mixer.transfer(45, 40) == pytest.approx(truth_transfer(45, 40), abs=1e-9)
+    a1, a2 = GATES
+    i1, i2 = RF_CURRENTS
+    imd2 = SWITCHING * i1.conjugate() * i2 - K2 * a1.conjugate() * a2 * measured
+    assert mixer.imd2(44, 40) == pytest.approx(imd2, abs=1e-12)
+
+
 def test_iip2_known_answer():
     mixer = Mixer(parameters())
     a1, a2 = GATES

@@ -10,7 +10,7 @@ from analysis.tones import F1, F2, IF1, LO
 from analysis.waveform import MeasurementError
 from model.mixer_model import HIGH, LOW, MID
 from model.parameter_runs import (COPY_LEAD, INJECTION, NS, PARAMETER_END, RF_INJECTION, STATES, SWITCHING_TONES,
-                                  read_parameters)
+                                  TRANSFER_END, read_parameters, read_transfer)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 STEP = 0.1e-9
@@ -271,3 +271,31 @@ def test_missing_copy_current_fails(run_folder):
     path.unlink()
     with pytest.raises(MeasurementError):
         read_parameters(str(run_folder), 1.2)
+
+
+# Z_DP alone at held codes
+
+def transfer_waveform(path, transfer, tail=TAIL):
+    time = STEP * np.arange(int(round(TRANSFER_END * NS / STEP)) + 1)
+    response = tone(transfer * -1j * INJECTION, F2 - F1, time)
+    outp = 0.75 + 0.5 * response + tail * np.exp(-time / 12e-9)
+    outm = 0.72 - 0.5 * response
+    rows = [" time v(outp) v(outm)"] + [f" {t:.12e} {p:.12e} {m:.12e}" for t, p, m in zip(time, outp, outm)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("transfer", [complex(2.25, -0.95), complex(-4.2, 0.5)])
+def test_transfer_run_known_answer(tmp_path, transfer):
+    value = read_transfer(transfer_waveform(tmp_path / "transfer.txt", transfer))
+    assert value == pytest.approx(transfer, abs=0.02)
+
+
+def test_transfer_run_missing_or_short_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_transfer(tmp_path / "transfer.txt")
+    path = transfer_waveform(tmp_path / "transfer.txt", complex(2.0, 1.0))
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(MeasurementError):
+        read_transfer(path)

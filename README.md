@@ -179,9 +179,10 @@ At the defaults a calibration takes 6.34 us (logic bench).
 | Bench | Kind | What it runs | Figures | CPU at typ, extracted core |
 |---|---|---|---|---|
 | conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 200 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | about 140 s |
-| calibration | command | a DC sweep of the codes, operating points and load AC runs, a 675 ns parameter transient (code steps with a 20 MHz test current into DP, the tones, RF test currents into DP, both phases), M_P's copy replayed at the tones, the comparator's thresholds with the LO held, the model's search, a 400 ns transient at the model's codes | iip2_cal_dbm (model), iip2_cal_delta_db, threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 340 to 440 s |
+| calibration | command | a DC sweep of the codes, operating points and load AC runs, a 675 ns parameter transient (code steps with a 20 MHz test current into DP, the tones, RF test currents into DP, both phases), M_P's copy replayed at the tones, the comparator's thresholds with the LO held, the model's search, a 90 ns run of the 20 MHz test current at the model's codes for Z_DP, a 500 ns transient at the model's codes | iip2_cal_dbm (model), iip2_cal_delta_db, threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 340 to 440 s |
 | twotone | command | the same runs at codes 32 and 32, without the search | iip2_model_dbm, iip2_tr_dbm, iip2_delta_db (magnitude) | about 350 s |
-| threshold | command | the comparator's decision threshold inside the whole mixer in both phases, direct and swapped, first with the LO held, then with it running; fails on a reversed polarity | threshold_*_mv, lo_shift_abs_mv | about 660 s (60 s with the LO held) |
+| threshold | command | the comparator's decision threshold inside the whole mixer in both phases, direct and swapped, first with the LO held, then with it running; fails on a reversed polarity | threshold_*_mv, lo_shift_abs_mv | about 660 s (60 s with the LO held); its four LO-running decks run side by side, 220 s of wall time at typ |
+| trim | command | whole mixer, LO running, RF port quiet: LO_DC1 at 28 and 36 with RF_EN high, then LO_DC2 at 28 and 36 with RF_EN low, 280 ns | trim_step1_mv, trim_step2_mv (signed), offset_phase1_mv, offset_phase2_mv | about 80 s |
 | logic | command | Icarus, top mixer_control: self-checking bench (26 plants, 5 sequence checks, one-hot selects every cycle, the selects at all 64 codes of both DACs) and reset test on all 37 outputs | failures, reset_unknowns, cal_time_us | 0.2 s |
 | flow | command | mixer_control through the stock OpenROAD flow, slow and fast corners, 5% derate | setup_slack_ns, hold_slack_ns, violations | 120 to 150 s |
 | noise | deck | .noise of the whole mixer at codes 32 and 32, quad held and balanced, at 1 MHz and both RF sidebands; schematic core only (`make noise`) | nf_dsb_db (estimate), gain_est_db, duty_gain, noise_*_nv, load_noise_ratio | 3 s (schematic) |
@@ -189,7 +190,7 @@ At the defaults a calibration takes 6.34 us (logic bench).
 
 The CPU times are the wall times of single-threaded runs in the clean-clone CI run on 8 cores,
 which kept every core busy; the threshold bench's are its own CPU count. A whole `signoff run`
-of `signoff/mixer.toml` holds 3 conversion runs, 16 calibration runs, one twotone run, the
+of `signoff/mixer.toml` holds 3 conversion runs, 3 trim runs, 16 calibration runs, one twotone run, the
 threshold, logic, flow and noise benches and the reruns of three planted faults, and
 `signoff/core.toml` runs beside it. A clean-clone `.ci/run` of commit e60c955 with an empty HOME
 took 1522 s (25.4 minutes) on 8 cores, of which the spec runs of `signoff/mixer.toml` took 1188 s

@@ -229,6 +229,26 @@ small-signal transimpedance at the three phase-1 points, k2 from the copy, and t
 product scaled to the RF current that the IF outputs imply (doc/model.md). The same runs then gave
 +31.0 against +32.4 dBm at codes 32 and 32 and +39.39 against +39.46 dBm at the calibrated 42 and 42.
 
+**Model IIP2 14 dB over the transistors after calibration at fast_hot.** The CI run of
+01771e4 held the model within 3 dB of the transistors after calibration at 10 of 15 corners and
+seeds (the two-term model with Z_DP as a plane, attempt 1). At fast_hot seed 2 the model gave
++50.8 dBm against +36.6 dBm. Scratch runs on that draw (extracted core, codes held, 50 uA at
+20 MHz into DP) found Z_DP at the calibrated codes (40, 38) of 2.25 - 0.95j ohm where the plane
+gives 3.21 - 1.67j ohm, and Z_DP at (40, 32) of 0.30 ohm between 3.04 ohm at (36, 32) and -4.2 ohm
+at (52, 32), so the plane misses its curvature in LO_DC1. Attempt 2 measures Z_DP in a 90 ns deck
+at the codes where the model is judged. On the five fast_hot seeds of the same draws it gave
+differences of 14.1, 2.9, 3.1, 0.6 and 4.0 dB (seeds 1 to 5) against 0.5, 14.2, 11.1, 9.9 and 2.5 dB
+with the plane, and at typ with nominal devices 0.74 dB after calibration (was 2.57 dB) and 0.29 dB
+at codes 32 and 32 (was 1.95 dB), `signoff sim ... calibration twotone --corner typ`. Attempt 3
+took every IMD2 parameter (S, i1, i2, k2, a1, a2, G and Z_DP) from a parameter transient at the
+calibrated codes, in scratch runs on the same five fast_hot draws. The switches' own product S
+fell from 600 to 750 V/A^2 at codes 32 and 32 to 475 to 595 V/A^2 at the calibrated codes, and the
+differences became 5.6, 3.6, 8.2, 5.5 and 5.8 dB, worse than attempt 2. The two products are
+each about 50 uV at the calibrated codes and cancel to 3 to 30 uV, so an error of 10% in either
+moves the IIP2 by several dB, and a seed whose transistors reach a deep null (seed 1, +55.5 dBm)
+lies beyond what any of the three forms predicts. The bench keeps attempt 2, and the row stays
+on the pending list with its figure from CI.
+
 **A copy of M_P in the parameter transient cost 70% more time points.** The copy's drain follows
 DP's LO ripple through an E source, and the step control then follows the copy's charges: a 270 ns
 piece of the deck took 35,800 time points with the copy and 20,400 without. Fix: the copy runs in a
@@ -354,6 +374,18 @@ noise of the gate networks, which moves the crossings and so the duty cycle. Fix
 I/(pi A g_pair) and the gate noise by (R_L I/(pi A))^2. The estimate then reads 12.1 to 13.4 dB
 over the corners (schematic, `signoff sim ... noise`), dominated by the 5 kohm lo_bias resistors
 and the fine-select PMOS of lo_dac. The rppd loads make 1.00 times 4kT/R in .noise.
+
+## Trim bench
+
+**LO_DC1's step read as zero.** The first trim deck ran phase 2 first and raised RF_EN at
+140 ns, then stepped LO_DC1 from 28 to 36. It read 0.003 mV a code for LO_DC1 against 1.74 mV for
+LO_DC2 (typ, extracted core, nominal devices). M_P's gate bias charges through RB into the 8 pF
+coupling cap after RF_EN rises, and OUTP's level was still falling by about 12 mV in 10 ns at
+300 ns, which hid the code step. Fix: phase 1 comes first, from the operating point with RF_EN
+high, as in the calibration bench's parameter transient, and phase 2 waits 60 ns after RF_EN
+falls. The same run then read 1.66 mV a code for LO_DC1 and 1.71 mV for LO_DC2 (1.40 and 1.37 mV
+at slow_cold, 1.90 and 2.10 mV at fast_hot). With the planted fault that swaps LO_DC2's DAC
+outputs the LO_DC2 step read -1.73 mV at typ.
 
 ## Bench runner
 

@@ -51,8 +51,14 @@ with phasors at f1, f2 and f2 - f1. a1 and a2 are the tones at M_P's gate, k2 is
 second-order coefficient at the tones (its drain current at f2 - f1 is k2 conj(a1) a2, so
 k2 = alpha_2 g_mP in the paper's terms), Z_DP is the transimpedance from a current injected
 at DP to the differential output at 20 MHz, i1 and i2 are the RF currents at DP, and S is the
-switches' own f2 - f1 output per conj(i1) i2. Z_DP is complex and planar in the two DAC voltages
-between three measured points. The minus sign is M_P's drain current leaving DP.
+switches' own f2 - f1 output per conj(i1) i2. The minus sign is M_P's drain current leaving DP.
+
+Z_DP is complex and far from planar. At fast_hot, seed 2, extracted core, it read 3.04 ohm at
+codes (36, 32), 0.30 ohm at (40, 32) and -4.2 ohm at (52, 32), so a plane through three points
+misses it by more than the IMD2 that the calibration leaves. The bench therefore measures Z_DP
+again at the codes where the model is judged (the model's calibrated codes, or 32 and 32 in the
+two-tone bench) and uses the plane only between other codes, as in the offset sweeps of
+`make cal-model` and the code sweeps of `make imd2-sweep`.
 
 i1 and i2 are not M_P's drain current. With the tones on, the IF outputs are about 1.45 times
 what M_P's RF drain current gives when it is injected at DP alone. We therefore scale M_P's
@@ -66,7 +72,7 @@ the RF pin to the output at 10 MHz.
 
 ## Parameters and their runs
 
-Every parameter comes from the calibration bench's two parameter decks, which instantiate the
+Every parameter comes from the calibration bench's parameter decks, which instantiate the
 whole `mixer` netlist first, so that ngspice draws the same mismatch as in the transistor runs.
 The copies of M_P and M_M sit at the core's gate and drain voltages after the mixer.
 
@@ -77,7 +83,7 @@ The copies of M_P and M_M sit at the core's gate and drain voltages after the mi
 | I_M in each phase | I_M | static deck (copy of M_M) and the phase-2 output levels |
 | Duty cycle of pair 2 against code | eta_P2 | parameter transient, output levels with RF_EN low at LO_DC2 of 36 and 52 |
 | Duty cycle of pair 1 against code, I_P, kappa | eta_M1 | parameter transient, output levels with RF_EN high at (36, 32), (52, 32) and (36, 52) |
-| Small-signal DP transimpedance | Z_DP | parameter transient, 50 uA at 20 MHz into DP in the same three states, fitted over a settling tail |
+| Small-signal DP transimpedance | Z_DP | parameter transient, 50 uA at 20 MHz into DP in the same three states, fitted over a settling tail, and a 90 ns transfer deck with the same current at the codes where the model is judged |
 | Conversion gain, tone level | G, A | parameter transient, tones at codes 32 and 32 |
 | M_P's gate tones and second-order coefficient | a1, a2, k2 | the same window: gate voltage, and the drain current of a copy of M_P whose gate and drain replay the core's waveforms |
 | Switches' own product and the RF current at DP | S, i1, i2 | parameter transient, RF port quiet, 300 uA at 2.38 and 2.40 GHz into DP at codes 32 and 32; their product falls on 20 MHz and their IF outputs on 30 and 50 MHz |
@@ -98,3 +104,9 @@ The calibration bench runs the whole mixer on transistors at the codes that the 
 returns and prints the model's and the transistors' IIP2 side by side. The two rows that hold
 them together are the specification's agreement at codes 32 and 32 (typ) and the project's own
 row after calibration (every corner and seed, within 3 dB).
+
+After calibration the two IMD2 products are each about 50 uV and cancel to 3 to 30 uV, so a
+10% error in either one moves the calibrated IIP2 by several dB. The model then tracks the
+transistors' floor near +39 dBm but cannot follow a seed whose transistors reach a deeper null
+(fast_hot seed 1: model +41.4 dBm against +55.5 dBm on the transistors). The design notes give
+the three forms of the model that were tried against this row.
