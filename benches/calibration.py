@@ -20,7 +20,7 @@ from analysis.tones import F1, F2, IF1, TONE_AMPLITUDE  # noqa: E402
 from analysis.waveform import MeasurementError, mean, phasor, read_wrdata  # noqa: E402
 from benches.comparator_threshold import NAMES, extract_thresholds  # noqa: E402
 from benches.mixer_deck import (RF_COPIES, SimulationError, bench_common, code_sources, header,  # noqa: E402
-                                mixer_instance, pwl_source, run)
+                                mixer_instance, pwl_source, run, transient_control)
 from model.mixer_model import HIGH, LOW, MID, Mixer  # noqa: E402
 from model.parameter_runs import (COPY_LEAD, INJECTION, INJECTION_END, NS, PARAMETER_END, RF_INJECTION, STATES,  # noqa: E402
                                   SWITCHING_TONES, TONE_END, TONE_START, TRANSFER_END, read_parameters,
@@ -141,6 +141,9 @@ def injection_sources():
     return "\n".join(lines)
 
 
+PARAMETER_VECTORS = ["v(outp)", "v(outm)", "v(rf)", "v(xmix.xcore.grf)", "v(xmix.xcore.dp)"]
+
+
 def parameter_deck():
     ordered = sorted(STATES.values())
     schedule1 = [(start * NS, code1) for start, code1, _, _, _ in ordered]
@@ -156,20 +159,7 @@ Vclk cmpclk 0 0
 {bench_common()}
 {tone_sources(TONE_START, stop=TONE_END)}
 {injection_sources()}
-* KLU: the extracted core's floating resistor bodies give the default solver a poor pivot order
-.options method=gear klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(outp) v(outm) v(rf) v(xmix.xcore.grf) v(xmix.xcore.dp)
-tran {STEP} {PARAMETER_END}n 0 {MAX_STEP}
-linearize v(outp) v(outm) v(rf) v(xmix.xcore.grf) v(xmix.xcore.dp)
-wrdata parameters.txt v(outp) v(outm) v(rf) v(xmix.xcore.grf) v(xmix.xcore.dp)
-echo "bench done"
-.endc
-.end
-"""
+{transient_control(STEP, PARAMETER_END, MAX_STEP, PARAMETER_VECTORS, "parameters.txt")}"""
 
 
 def pwl_points(time, values, origin):
@@ -218,20 +208,7 @@ Vclk cmpclk 0 0
 {bench_common()}
 Rrf rf 0 50
 Binj 0 xmix.xcore.dp I={INJECTION:g}*sin(2*pi*{IMD2:.6g}*time)
-* KLU: the extracted core's floating resistor bodies give the default solver a poor pivot order
-.options method=gear klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(outp) v(outm)
-tran {STEP} {TRANSFER_END}n 0 {MAX_STEP}
-linearize v(outp) v(outm)
-wrdata transfer.txt v(outp) v(outm)
-echo "bench done"
-.endc
-.end
-"""
+{transient_control(STEP, TRANSFER_END, MAX_STEP, ["v(outp)", "v(outm)"], "transfer.txt")}"""
 
 
 def measure_transfer(folder, parameters, code1, code2):
@@ -250,20 +227,7 @@ Vswap swap 0 0
 Vclk cmpclk 0 0
 {bench_common()}
 {tone_sources(FINAL_TONE_START, FLIP)}
-* KLU: the extracted core's floating resistor bodies give the default solver a poor pivot order
-.options method=gear klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(outp) v(outm) v(rf)
-tran {STEP} {FINAL_END}n 0 {MAX_STEP}
-linearize v(outp) v(outm) v(rf)
-wrdata final.txt v(outp) v(outm) v(rf)
-echo "bench done"
-.endc
-.end
-"""
+{transient_control(STEP, FINAL_END, MAX_STEP, ["v(outp)", "v(outm)", "v(rf)"], "final.txt")}"""
 
 
 def extract_parameters(folder, vdd):

@@ -110,6 +110,25 @@ def code_sources(schedule1, schedule2):
     return "\n".join(lines)
 
 
+def transient_control(step, end_ns, max_step, vectors, data_file):
+    """KLU, then a transient whose vectors are saved, linearized and written to data_file."""
+    names = " ".join(vectors)
+    return f"""* KLU: the extracted core's floating resistor bodies give the default solver a poor pivot order
+.options method=gear klu
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {names}
+tran {step} {end_ns}n 0 {max_step}
+linearize {names}
+wrdata {data_file} {names}
+echo "bench done"
+.endc
+.end
+"""
+
+
 def run(deck_text, name, folder, own_stops=False):
     """Run one deck with ngspice in the run folder; fail on any error or a missing end.
 

@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from analysis.waveform import MeasurementError, mean, read_wrdata  # noqa: E402
 from benches.mixer_deck import (SimulationError, bench_common, code_sources, header, mixer_instance,  # noqa: E402
-                                pwl_source, run)
+                                pwl_source, run, transient_control)
 
 NS = 1e-9
 STEP = "5p"
@@ -46,20 +46,7 @@ Vswap swap 0 0
 Vclk cmpclk 0 0
 {bench_common()}
 Rrf rf 0 50
-* KLU: the extracted core's floating resistor bodies give the default solver a poor pivot order
-.options method=gear klu
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(outp) v(outm)
-tran {STEP} {END}n 0 {MAX_STEP}
-linearize v(outp) v(outm)
-wrdata trim.txt v(outp) v(outm)
-echo "bench done"
-.endc
-.end
-"""
+{transient_control(STEP, END, MAX_STEP, ["v(outp)", "v(outm)"], "trim.txt")}"""
 
 
 def trim_figures(path):
