@@ -34,4 +34,7 @@ samples=$(( sample == 0 ? 0 : (sample < 2 ? 2 : sample) ))
 cd "$root"
 signoff sim benches/cal_long.toml draw --corner "$corner" --samples "$samples" --out "$work"
 
-python3 "$root/benches/cal_long.py" --runs "$work/spec/draw" --corner "$corner" --sample "$sample"
+# The records also feed the datasheet.
+rm -f "$work/records.txt"
+python3 "$root/benches/cal_long.py" --runs "$work/spec/draw" --corner "$corner" --sample "$sample" | tee "$work/records.txt.part"
+mv "$work/records.txt.part" "$work/records.txt"

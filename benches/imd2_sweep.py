@@ -1,7 +1,7 @@
 """IMD2 as a phasor and the output offset against LO_DC1, at two LO_DC2 codes, on the whole mixer.
 
 Runs through `make imd2-sweep` (benches/sweep.toml), not in CI. Each point is the
-calibration bench's final transient at fixed codes, in a folder of its own.
+calibration bench's final transient and its Z_DP run at fixed codes, in a folder of its own.
 """
 
 import argparse
@@ -13,8 +13,10 @@ from concurrent.futures import ProcessPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from analysis.waveform import MeasurementError  # noqa: E402
-from benches.calibration import extract_parameters, transistor_figures  # noqa: E402
+from benches.calibration import extract_parameters, transfer_deck, transistor_figures  # noqa: E402
+from benches.mixer_deck import run  # noqa: E402
 from benches.mixer_deck import SimulationError  # noqa: E402
+from model.parameter_runs import read_transfer  # noqa: E402
 from model.mixer_model import Mixer  # noqa: E402
 
 COLUMNS = ["code1", "code2", "offset_mv", "imd2_re_uv", "imd2_im_uv", "iip2_tr_dbm", "product_2f1_dbc",
@@ -32,6 +34,7 @@ def point(folder, code1, code2):
     work = os.path.join(folder, f"c{code1:02d}_{code2:02d}")
     os.makedirs(work, exist_ok=True)
     figures = transistor_figures(work, code1, code2)
+    run(transfer_deck(code1, code2), "transfer", work)
     return {
         "code1": code1, "code2": code2,
         "offset_mv": figures["offset_mv"],
@@ -39,12 +42,14 @@ def point(folder, code1, code2):
         "imd2_im_uv": 1e6 * figures["imd2"].imag,
         "iip2_tr_dbm": figures["iip2_tr_dbm"],
         "product_2f1_dbc": figures["product_2f1_dbc"],
+        "transfer": read_transfer(os.path.join(work, "transfer.txt")),
     }
 
 
 def with_model(row, mixer):
-    """The model's offset, IMD2 magnitude and IIP2 beside a transistor point."""
+    """The model's offset, IMD2 magnitude and IIP2 beside a transistor point, with Z_DP measured there."""
     code1, code2 = row["code1"], row["code2"]
+    mixer.p.transfer[(code1, code2)] = row.pop("transfer")
     return dict(row, model_offset_mv=1e3 * mixer.offset(code1, code2),
                 model_imd2_uv=1e6 * abs(mixer.imd2(code1, code2)),
                 model_iip2_dbm=mixer.iip2_dbm(code1, code2))

@@ -25,6 +25,9 @@ from benches.mixer_deck import lo_amplitude  # noqa: E402
 CONFIG = "signoff/mixer.toml"
 RUN = os.path.join(ROOT, "build", "signoff", "mixer")
 SWEEP = os.path.join(ROOT, "build", "signoff", "sweep.sim.imd2", "spec", "imd2", "typ")
+CAL_LONG = os.path.join(ROOT, "build", "cal_long", "records.txt")
+CAL_LONG_SEARCHES = ["direct2", "swapped2", "code2", "direct1", "swapped1", "code1"]
+CAL_LONG_FIGURES = ["done_us", "offset_after_done_mv", "iip2_at_codes_dbm", "gain_at_codes_db", "cpu_minutes"]
 LAYOUT_IMAGE = "img/mixer_core_layout.png"
 LARGEST_IMAGE = 60_000
 
@@ -349,9 +352,27 @@ def read_sweep(folder):
     return rows, [column for column in SWEEP_MODEL.values() if column in columns]
 
 
+def read_cal_long(path):
+    """Records that `make cal-long` printed: the run folder, the codes of each search and its figures."""
+    text = read_text(require(path, "cal-long records (make cal-long)"), "cal-long records")
+    folder = re.search(r"^run = (\S+)$", text, re.MULTILINE)
+    searches = {}
+    for name in CAL_LONG_SEARCHES:
+        found = re.search(rf"^{name}\s+(\d+)\s+(\d+)$", text, re.MULTILINE)
+        if found:
+            searches[name] = (int(found.group(1)), int(found.group(2)))
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (-?[\d.]+(?:e[-+]?\d+)?)$", text, re.MULTILINE)}
+    missing = [name for name in CAL_LONG_SEARCHES if name not in searches]
+    missing += [name for name in CAL_LONG_FIGURES if name not in figures]
+    if not folder or missing:
+        raise DatasheetError(f"{path}: no {', '.join(missing) or 'run folder'}")
+    trials = dict(re.findall(r"^(lo_dc[12] (?:direct|swapped)): ([\d ]+) -> \d+$", text, re.MULTILINE))
+    return {"folder": folder.group(1), "searches": searches, "figures": figures, "trials": trials}
+
+
 # gathering
 class Run:
-    def __init__(self, run, root=ROOT, sweep=SWEEP):
+    def __init__(self, run, root=ROOT, sweep=SWEEP, cal_long=CAL_LONG):
         self.root, self.run = root, run
         self.specs, self.corners, self.schematic_cells = read_config(root)
         report_path = os.path.join(run, "report.json")
@@ -372,6 +393,8 @@ class Run:
         self.sweep_folder = sweep
         self.sweep, self.sweep_model = read_sweep(sweep)
         self.sweep_kind = netlist_kind(sweep)
+        self.cal_long = read_cal_long(cal_long)
+        self.cal_long_kind = netlist_kind(self.cal_long["folder"])
         self.phases, self.period, self.decision_settle = calibration_schedule(
             os.path.join(root, "rtl", "mixer_cal.sv"), os.path.join(root, "tb", "mixer_cal_tb.sv"))
         self.cal_time_us, _ = self.single("cal_time")
@@ -787,6 +810,14 @@ imd2-sweep`, {run_name(data.sweep_folder)}, {data.sweep_kind}). {sweep_words}
 
 ![IIP2 and offset against LO_DC1]({images['sweep']})
 
+## Calibration on transistors
+
+`make cal-long` runs the whole calibration once on transistors, with mixer_control inside ngspice
+(d_cosim) and its outputs reaching the mixer through kit standard cells, at {run_name(data.cal_long['folder'])}
+({data.cal_long_kind}). The model's search runs on the same draw. This record does not gate CI.
+
+{cal_long_table(data)}
+
 ## Layout
 
 ![mixer_core layout]({LAYOUT_IMAGE})
@@ -829,14 +860,37 @@ def write(data, out):
         shutil.rmtree(scratch, ignore_errors=True)
 
 
+def cal_long_table(data):
+    record = data.cal_long
+    names = {"direct2": "LO_DC2 direct", "swapped2": "LO_DC2 swapped", "code2": "LO_DC2 stored",
+             "direct1": "LO_DC1 direct", "swapped1": "LO_DC1 swapped", "code1": "LO_DC1 stored"}
+    trial_keys = {"direct2": "lo_dc2 direct", "swapped2": "lo_dc2 swapped",
+                  "direct1": "lo_dc1 direct", "swapped1": "lo_dc1 swapped"}
+    lines = ["| Search | Transistors, logic in d_cosim | Trials | Model, same draw |", "|---|---|---|---|"]
+    for name in CAL_LONG_SEARCHES:
+        transistors, model = record["searches"][name]
+        trials = record["trials"].get(trial_keys.get(name, ""), "")
+        lines.append(f"| {names[name]} | {transistors} | {trials} | {model} |")
+    figures = record["figures"]
+    lines.append("")
+    lines.append(f"done rose {figures['done_us']:.2f} us after the start of the transient. At the stored codes the "
+                 f"offset after done was {figures['offset_after_done_mv']:.2f} mV, the IIP2 "
+                 f"{figures['iip2_at_codes_dbm']:+.1f} dBm and the gain {figures['gain_at_codes_db']:.2f} dB.")
+    if "iip2_at_model_codes_dbm" in figures:
+        lines[-1] += f" At the model's codes the IIP2 was {figures['iip2_at_model_codes_dbm']:+.1f} dBm."
+    lines[-1] += f" The run took {figures['cpu_minutes']:.0f} CPU-minutes."
+    return "\n".join(lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=RUN, help="signoff run folder of signoff/mixer.toml")
     parser.add_argument("--sweep", default=SWEEP, help="folder holding imd2_sweep.csv")
+    parser.add_argument("--cal-long", default=CAL_LONG, help="records that make cal-long printed")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc"), help="folder for datasheet.md and img/")
     arguments = parser.parse_args(argv)
     try:
-        data = Run(arguments.run, ROOT, arguments.sweep)
+        data = Run(arguments.run, ROOT, arguments.sweep, arguments.cal_long)
         write(data, arguments.out)
     except (DatasheetError, SimulationError, MeasurementError, UnicodeDecodeError, csv.Error) as error:
         print(f"datasheet: {error}; nothing written", file=sys.stderr)

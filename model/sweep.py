@@ -1,7 +1,8 @@
 """Calibration records on the model: every saved calibration run, swept over comparator offsets.
 
 Reads the run folders that the calibration bench left under build/signoff/, so run
-`make test` or `make mc` first. Writes build/cal_model/records.csv and prints the worst cases.
+`make test` or `make mc` first. Z_DP is the bench's measured value at the codes of its own
+search and the plane elsewhere. Writes build/cal_model/records.csv and prints the worst cases.
 """
 
 import csv
@@ -16,7 +17,7 @@ sys.path.insert(0, ROOT)
 from analysis.logs import SimulationError  # noqa: E402
 from analysis.waveform import MeasurementError  # noqa: E402
 from model.mixer_model import Mixer  # noqa: E402
-from model.parameter_runs import read_parameters  # noqa: E402
+from model.parameter_runs import read_parameters, read_transfer  # noqa: E402
 
 OFFSETS_MV = [-10, -6, -3, -1, 0, 1, 3, 6, 10]
 
@@ -29,8 +30,23 @@ def supply(folder):
     return float(found.group(1))
 
 
+def measured_transfer(folder):
+    """{(LO_DC1, LO_DC2): Z_DP} of the bench's transfer run at the model's codes, or {} if it left none."""
+    deck = os.path.join(folder, "transfer.sp")
+    if not os.path.isfile(deck):
+        return {}
+    with open(deck) as handle:
+        found = re.match(r"\* calibration: Z_DP of the whole mixer at LO_DC1 = (\d+), LO_DC2 = (\d+)$",
+                         handle.readline().strip())
+    if not found:
+        raise SimulationError(f"{deck}: no codes on the title line")
+    return {(int(found.group(1)), int(found.group(2))): read_transfer(os.path.join(folder, "transfer.txt"))}
+
+
 def records(folder):
     parameters, _ = read_parameters(folder, supply(folder))
+    measured = measured_transfer(folder)
+    parameters.transfer.update(measured)
     rows = []
     for offset in OFFSETS_MV:
         parameters.thresholds = {(rf_en, swap): offset * 1e-3 for rf_en in (False, True) for swap in (False, True)}
@@ -42,6 +58,7 @@ def records(folder):
             "lo_dc1": result["code1"], "lo_dc2": result["code2"],
             "offset_mv": round(1e3 * mixer.offset(result["code1"], result["code2"]), 4),
             "iip2_dbm": round(mixer.iip2_dbm(result["code1"], result["code2"]), 3),
+            "z_dp": "measured" if (result["code1"], result["code2"]) in measured else "plane",
         })
     return rows
 

@@ -258,11 +258,43 @@ def make_run(folder):
             for code2 in (32, 42) for code in (36, 42, 48)]
     (sweep / "imd2_sweep.csv").write_text("\n".join([header] + rows) + "\n")
     (sweep / "cells.spice").write_text("* The cells of bench imd2\n* mixer_core\n")
+
+    draw = folder / "cal_long" / "slow_cold_sample_1"
+    draw.mkdir(parents=True)
+    (draw / "cells.spice").write_text("* The cells of bench draw\n* mixer_core, extracted from its layout\n")
+    (folder / "cal_long" / "records.txt").write_text(CAL_LONG.format(draw=draw))
     return runs, first, second
 
 
+CAL_LONG = """lo_dc2 direct: 32 48 40 44 46 45 -> 45
+lo_dc2 swapped: 32 48 40 44 46 45 -> 45
+lo_dc1 direct: 32 48 40 44 46 47 -> 46
+lo_dc1 swapped: 32 48 40 44 46 47 -> 47
+run = {draw}
+search             transistors   model
+direct2                     45      45
+swapped2                    45      44
+code2                       45      45
+direct1                     46      46
+swapped1                    47      46
+code1                       47      46
+simulated_us = 6.700
+done_us = 6.58
+offset_after_done_mv = -0.04
+offset_at_codes_mv = -0.05
+iip2_at_codes_dbm = 34.8
+gain_at_codes_db = 12.13
+offset_at_model_codes_mv = 0.6
+iip2_at_model_codes_dbm = 33.4
+cpu_minutes_model = 9.5
+cpu_minutes_cosim = 60.2
+cpu_minutes = 71.3
+"""
+
+
 def arguments(folder):
-    return ["--run", str(folder), "--sweep", str(folder / "sweep" / "typ"), "--out", str(folder / "doc")]
+    return ["--run", str(folder), "--sweep", str(folder / "sweep" / "typ"),
+            "--cal-long", str(folder / "cal_long" / "records.txt"), "--out", str(folder / "doc")]
 
 
 def test_datasheet_from_a_whole_run(tmp_path):
@@ -277,11 +309,16 @@ def test_datasheet_from_a_whole_run(tmp_path):
     assert "The 127 cycles take 6.35 us" in text
     assert "transistors, extracted core | met |" in text
     assert "The dashed lines are the model's prediction" in text
+    assert "at slow_cold seed 1\n(extracted core)" in text
+    assert "| LO_DC1 swapped | 47 | 32 48 40 44 46 47 | 46 |" in text
+    assert "| LO_DC2 stored | 45 |  | 45 |" in text
+    assert "the IIP2 +34.8 dBm and the gain 12.13 dB. At the model's codes the IIP2 was +33.4 dBm." in text
     for name in ("conversion_gain.png", "calibration_codes.png", "imd2_sweep.png"):
         assert 0 < (tmp_path / "doc" / "img" / name).stat().st_size < sheet.LARGEST_IMAGE
 
 
-@pytest.mark.parametrize("damage", ["missing run", "garbled figure", "missing figure", "stale table", "no sweep"])
+@pytest.mark.parametrize("damage", ["missing run", "garbled figure", "missing figure", "stale table", "no sweep",
+                                    "no cal-long", "cal-long search missing", "cal-long garbled"])
 def test_no_partial_datasheet(tmp_path, damage):
     runs, first, _ = make_run(tmp_path)
     command = tmp_path / "spec" / "calibration" / sheet.folder_of(first) / "command.log"
@@ -294,8 +331,15 @@ def test_no_partial_datasheet(tmp_path, damage):
     elif damage == "stale table":
         table = tmp_path / "spec" / "table.md"
         table.write_text("\n".join(table.read_text().splitlines()[:-1]) + "\n")
-    else:
+    elif damage == "no sweep":
         (tmp_path / "sweep" / "typ" / "imd2_sweep.csv").unlink()
+    elif damage == "no cal-long":
+        (tmp_path / "cal_long" / "records.txt").unlink()
+    else:
+        records = tmp_path / "cal_long" / "records.txt"
+        old = "swapped1                    47      46" if damage == "cal-long search missing" else "done_us = 6.58"
+        new = "" if damage == "cal-long search missing" else "done_us = 6,58"
+        records.write_text(records.read_text().replace(old, new))
     assert sheet.main(arguments(tmp_path)) == 1
     assert not (tmp_path / "doc" / "datasheet.md").exists()
     assert not list((tmp_path / "doc").glob("img/*.png"))

@@ -30,7 +30,7 @@ the conversion, calibration and two-tone benches simulate. lo_bias, lo_dac, inpu
 comparator are schematic. "Model" marks a figure of the calibration model, whose parameters
 come from transistor runs of the whole mixer at the same corner and seed. The runs named are:
 
-- CI: `signoff run signoff/mixer.toml`, extracted core, in the clean-clone `.ci/run` of commit 01771e4;
+- CI: `signoff run signoff/mixer.toml`, extracted core, in the clean-clone `.ci/run` of commit 13fa97a;
 - schematic: `signoff sim signoff/mixer.toml calibration conversion --schematic` at the three
   corners, five seeds each, which CI does not run. Its calibration runs still limited the
   transient step to 1/64 of the LO period (see the design notes on the step), and its model
@@ -40,24 +40,26 @@ come from transistor runs of the whole mixer at the same corner and seed. The ru
 |---|---|---|---|---|
 | Conversion gain (at least 9 dB) | 9.32 dB, fast_hot (12.11 dB at slow_cold) | 10.58 dB, fast_hot | transistors | met |
 | Offset after calibration (at most 5 mV) | 2.31 mV, fast_hot seed 5 | 2.46 mV, typ seed 1 | transistors at the model's codes | met |
-| IIP2 after calibration (at least +30 dBm) | +32.4 dBm, slow_cold seed 2 | +44.3 dBm, fast_hot seed 4 (earlier model) | model | met |
-| IIP2 after calibration, stretch (at least +40 dBm) | +32.4 dBm, slow_cold seed 2 | +44.3 dBm (earlier model) | model | missed, pending |
-| IIP2 model against transistors at codes 32 and 32 (at most 3 dB) | 1.95 dB (+30.4 against +32.4 dBm) | | model and transistors, typ | met |
-| Own row: IIP2 model against transistors after calibration (at most 3 dB) | 14.2 dB, fast_hot seed 2; 10 of 15 within 3 dB | | model and transistors | missed, pending |
+| IIP2 after calibration (at least +30 dBm) | +32.97 dBm, slow_cold seed 2 | +44.3 dBm, fast_hot seed 4 (earlier model) | model | met |
+| IIP2 after calibration, stretch (at least +40 dBm) | +32.97 dBm, slow_cold seed 2 | +44.3 dBm (earlier model) | model | missed, pending |
+| IIP2 model against transistors at codes 32 and 32 (at most 3 dB) | 0.29 dB (+32.7 against +32.4 dBm) | | model and transistors, typ | met |
+| Own row: IIP2 model against transistors after calibration (at most 3 dB) | 14.1 dB, fast_hot seed 1 (+41.4 against +55.5 dBm); 12 of 15 within 3 dB | | model and transistors | missed, pending |
 | Whole circuit, IIP2 after calibration, typ (at least +30 dBm) | +39.5 dBm | +40.7 dBm | transistors | met |
 | Whole circuit, IIP2 after calibration, every corner and seed (at least +30 dBm) | +33.4 dBm, slow_cold seed 1 | +36.2 dBm, slow_cold seed 1 | transistors | met |
-| Calibration time (at most 60 us) | 3.94 us | | Icarus, logic bench | met |
+| Calibration time (at most 60 us) | 6.34 us | | Icarus, logic bench | met |
 | Baseband bandwidth (at least 40 MHz) | 50.8 MHz, slow_cold | 54.0 MHz, slow_cold | transistors | met |
 | Supply power (at most 9 mW) | 3.03 mW, typ | 3.05 mW, typ | transistors | met |
 | Load imbalance as drawn (4.9 to 5.1%) | 5.00%, typ | 5.00% | transistors | met |
 | DSB noise figure, stretch (at most 12 dB) | not measured | 13.7 dB, fast_hot (estimate) | schematic only | missed, pending |
 | Logic bench failures, reset unknowns (0, 0) | 0, 0 | | Icarus | met |
-| Setup and hold slack, routed logic (at least 0) | 37.8 ns, 0.132 ns | | OpenROAD flow, slow and fast corners | met |
+| Setup and hold slack, routed logic (at least 0) | 13.995 ns, 0.125 ns | | OpenROAD flow, slow and fast corners | met |
 | Router and DRC violations (0) | 0 | | OpenROAD flow | met |
 | Own row: V_DS - V_DSAT of M_P and M_M (at least 50 mV) | 56.6 mV, slow_cold | 47.7 mV, slow_cold | transistors | met on the extraction |
 | Own row: gain at the calibrated codes (at least 9 dB) | 9.14 dB, fast_hot seed 3 | 10.37 dB, fast_hot seed 4 | transistors | met |
 | Own row: I_M shift between phases (at most 1%) | 1.87%, fast_hot seed 1 | 1.87%, fast_hot seed 3 | transistors | missed, pending |
 | Own row: comparator threshold shift with the LO running (at most 0.5 mV) | 0.24 mV, typ | | transistors | met |
+| Own row: offset step per LO_DC1 code, RF_EN high (0.65 to 2.5 mV) | 1.40 mV, slow_cold, to 1.90 mV, fast_hot | | transistors, nominal devices | met |
+| Own row: offset step per LO_DC2 code, RF_EN low (0.65 to 2.5 mV) | 1.37 mV, slow_cold, to 2.10 mV, fast_hot | | transistors, nominal devices | met |
 | mixer_core alone, gain with a bench LO (at least 9 dB, `signoff/core.toml`) | 9.58 dB, fast_hot | | extracted core | met |
 
 The extracted core passes DRC and LVS in `signoff/core.toml`, with 2.09 pF of wiring
@@ -178,11 +180,11 @@ At the defaults a calibration takes 6.34 us (logic bench).
 
 | Bench | Kind | What it runs | Figures | CPU at typ, extracted core |
 |---|---|---|---|---|
-| conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 200 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | about 140 s |
-| calibration | command | a DC sweep of the codes, operating points and load AC runs, a 675 ns parameter transient (code steps with a 20 MHz test current into DP, the tones, RF test currents into DP, both phases), M_P's copy replayed at the tones, the comparator's thresholds with the LO held, the model's search, a 90 ns run of the 20 MHz test current at the model's codes for Z_DP, a 500 ns transient at the model's codes | iip2_cal_dbm (model), iip2_cal_delta_db, threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 340 to 440 s |
-| twotone | command | the same runs at codes 32 and 32, without the search | iip2_model_dbm, iip2_tr_dbm, iip2_delta_db (magnitude) | about 350 s |
-| threshold | command | the comparator's decision threshold inside the whole mixer in both phases, direct and swapped, first with the LO held, then with it running; fails on a reversed polarity | threshold_*_mv, lo_shift_abs_mv | about 660 s (60 s with the LO held); its four LO-running decks run side by side, 220 s of wall time at typ |
-| trim | command | whole mixer, LO running, RF port quiet: LO_DC1 at 28 and 36 with RF_EN high, then LO_DC2 at 28 and 36 with RF_EN low, 280 ns | trim_step1_mv, trim_step2_mv (signed), offset_phase1_mv, offset_phase2_mv | about 80 s |
+| conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 200 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | 170 to 185 s |
+| calibration | command | a DC sweep of the codes, operating points and load AC runs, a 675 ns parameter transient (code steps with a 20 MHz test current into DP, the tones, RF test currents into DP, both phases), M_P's copy replayed at the tones, the comparator's thresholds with the LO held, the model's search, a 90 ns run of the 20 MHz test current at the model's codes for Z_DP, a 500 ns transient at the model's codes | iip2_cal_dbm (model), iip2_cal_delta_db, threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 385 to 534 s |
+| twotone | command | the same runs at codes 32 and 32, without the search | iip2_model_dbm, iip2_tr_dbm, iip2_delta_db (magnitude) | about 390 s |
+| threshold | command | the comparator's decision threshold inside the whole mixer in both phases, direct and swapped, first with the LO held, then with it running; fails on a reversed polarity | threshold_*_mv, lo_shift_abs_mv | about 660 s (60 s with the LO held); its four LO-running decks run side by side, 217 s of wall time |
+| trim | command | whole mixer, LO running, RF port quiet: LO_DC1 at 28 and 36 with RF_EN high, then LO_DC2 at 28 and 36 with RF_EN low, 280 ns | trim_step1_mv, trim_step2_mv (signed), offset_phase1_mv, offset_phase2_mv | 75 to 78 s |
 | logic | command | Icarus, top mixer_control: self-checking bench (26 plants, 5 sequence checks, one-hot selects every cycle, the selects at all 64 codes of both DACs) and reset test on all 37 outputs | failures, reset_unknowns, cal_time_us | 0.2 s |
 | flow | command | mixer_control through the stock OpenROAD flow, slow and fast corners, 5% derate | setup_slack_ns, hold_slack_ns, violations | 120 to 150 s |
 | noise | deck | .noise of the whole mixer at codes 32 and 32, quad held and balanced, at 1 MHz and both RF sidebands; schematic core only (`make noise`) | nf_dsb_db (estimate), gain_est_db, duty_gain, noise_*_nv, load_noise_ratio | 3 s (schematic) |
@@ -192,9 +194,9 @@ The CPU times are the wall times of single-threaded runs in the clean-clone CI r
 which kept every core busy; the threshold bench's are its own CPU count. A whole `signoff run`
 of `signoff/mixer.toml` holds 3 conversion runs, 3 trim runs, 16 calibration runs, one twotone run, the
 threshold, logic, flow and noise benches and the reruns of three planted faults, and
-`signoff/core.toml` runs beside it. A clean-clone `.ci/run` of commit e60c955 with an empty HOME
-took 1522 s (25.4 minutes) on 8 cores, of which the spec runs of `signoff/mixer.toml` took 1188 s
-and its three fault reruns 329 s. The transients use KLU, which cut the calibration runs from 580
+`signoff/core.toml` runs beside it. A clean-clone `.ci/run` of commit 13fa97a with an empty HOME
+took 1560 s (26.0 minutes) on 8 cores, of which the spec runs of `signoff/mixer.toml` took 1325 s
+and its three fault reruns 219 s. The transients use KLU, which cut the calibration runs from 580
 to 830 s to 340 to 440 s on the extracted core (design notes).
 
 `make cal-model` reruns the model on every saved calibration run folder with comparator offsets

@@ -55,6 +55,13 @@ the offset near 44.5, under one code apart, where the 40 um switches left three 
 and the quadrature part stays under 5 uV there. With LO_DC2 at 32 the IMD2 null lies near 38.6,
 so LO_DC2 still moves the IMD2 null of LO_DC1, by about half a code for each code.
 
+On the extracted core (`make imd2-sweep`, typ, nominal devices, with a Z_DP run at every
+point) the transistors read +39.5 dBm at codes 42 and 42 and the model +38.7 dBm.
+Away from the null the model reads high: at LO_DC2 = 42 and LO_DC1 = 45 it gives +46.2 against
++38.4 dBm, and at LO_DC2 = 32 it peaks at +41.7 dBm for LO_DC1 = 42 where the transistors fall
+steadily from +40.3 dBm at 36 to +22.5 dBm at 51. The switches' own product, which the model takes
+at codes 32 and 32, moves with the codes (see the model's agreement after calibration below).
+
 **Gain of 8.5 dB at fast_hot on the first extracted core.** The drawn core with 24 um switches
 lost 1.1 dB against the schematic (9.65 dB) in the conversion bench. Scratch runs of the same
 deck with groups of the extracted wiring capacitance taken out located the loss: DP and DM
@@ -262,7 +269,12 @@ devices, codes 42 and 42) read 20.5 uV with the tones at 100 ns, 24.5 uV at 200 
 300 ns (+41.0, +39.5 and +38.9 dBm), so some bias in the circuit still settles over hundreds of
 nanoseconds. The final transient keeps the tones at 200 ns, where the earlier runs and the model's
 parameter runs were taken. The transistor IIP2 figures thus carry about 1 dB of this drift, and a
-longer settle would read them up to about 0.6 dB lower. Not fixed yet.
+longer settle would read them up to about 0.6 dB lower. A 600 ns run with the LO alone (typ, extracted
+core, nominal devices, codes 42 and 42, CI run folder of 13fa97a) found the slow bias. The
+differential offset held at -2.06 mV from 60 ns on, but GRF and GMM fell from 388.3 and 388.4 mV
+to 387.2 mV with a time constant near 100 ns, DP rose from 284.4 to 285.6 mV and the output common
+mode rose by 7.6 mV between 20 and 590 ns. The LO's start moves DP and DM, which most likely couple into the
+gates through C_gd, and the gates recover through RB and RBM into the 8 pF caps. Not fixed yet.
 
 ## Calibration logic
 
@@ -329,6 +341,16 @@ dropped. The threshold bench with KLU took 580 CPU-seconds for its ramps with th
 conversion bench at 1/32 of the LO period instead of 1/64 read 0.02 to 0.04 dB less gain; it
 stays at 1/64, since its gain row has 0.3 dB of margin at fast_hot. Fix: KLU in every transient
 of the calibration, threshold and core_gain benches; the noise bench keeps the default solver.
+
+**A clean-clone CI of 30.5 minutes.** The CI of 01771e4 took 1828 s on 8 cores. signoff starts
+the runs in the order of the rows, so the threshold bench starts last, after the calibration
+runs, and its two LO-running decks of about 9 CPU-minutes each formed the tail of the spec runs
+(1478 s). The planted fault that swaps LO_DC2's DAC outputs then reran a whole calibration at typ
+(337 s of fault reruns). Fix: the threshold bench runs one LO-running deck for each phase and
+swap state, four side by side (217 s of wall time at typ, the same 0.239 mV shift), and that
+fault is judged on the trim bench's LO_DC2 step, which it turns negative in an 80 s run. The
+clean-clone CI of 13fa97a took 1560 s (spec runs 1325 s, fault reruns 219 s), with the model's new
+90 ns Z_DP run in every calibration run.
 
 ## Corner crossings
 
