@@ -225,9 +225,13 @@ the routed logic top, mixer_control.
        outside that triangle (40 to 45 and beyond with mismatch), where a cross term that is zero
        at the three points still counts.
      - moderate
-     - Not changed: a fourth point costs another 90 ns of the parameter transient in every
-       calibration run. The project's row after calibration shows the effect.
-     - Row ``iip2_model_cal`` (within 3 dB at every corner and seed), listed in ``signoff/pending``.
+     - A fourth point would not have helped, because Z_DP curves in LO_DC1 between the points
+       (3.04, 0.30 and -4.2 ohm at LO_DC1 of 36, 40 and 52, fast_hot seed 2). The calibration bench
+       measures Z_DP in a 90 ns run at the codes where the model is judged, and the plane serves
+       only between other codes. In the CI of 13fa97a, 12 of 15 corners and seeds were within
+       3 dB after calibration (10 of 15 before), and 0.29 dB at codes 32 and 32 (1.95 dB before).
+     - Row ``iip2_model_cal`` (within 3 dB at every corner and seed), still missed at three
+       seeds of fast_hot and listed in ``signoff/pending``.
    * - 29
      - The calibration bench's CPU time was not budgeted against CI's 30 minutes once the model's
        new parameter runs were added. The first clean-clone run with them took 1937 s.

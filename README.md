@@ -203,9 +203,11 @@ to 830 s to 340 to 440 s on the extracted core (design notes).
 from -10 to +10 mV and writes build/cal_model/records.csv. `make imd2-sweep` (CORNER and SAMPLES
 pick the run) writes the IMD2 phasor and the offset against LO_DC1 at two LO_DC2 codes, with the
 model's offset, IMD2 and IIP2 beside each point, and `make crossings` runs the corner crossings;
-neither runs in CI. `make cal-model` on the runs of the CI of commit 01771e4 (16 run folders,
-comparator offsets from -10 to +10 mV) gave a worst offset of 2.07 mV (fast_hot seed 2) and a
-worst model IIP2 after calibration of +31.9 dBm (slow_cold seed 3 with a -10 mV comparator offset).
+neither runs in CI. `make cal-model` on the runs of the CI of commit 13fa97a (16 run folders,
+comparator offsets from -10 to +10 mV, Z_DP measured at the codes of each run's own search and the
+plane elsewhere, so at 90 of the 144 records) gave a worst offset of 2.07 mV (fast_hot seed 2,
+0 mV) and a worst model IIP2 after calibration of +31.9 dBm (slow_cold seed 3 with a -10 mV
+comparator offset, where Z_DP is the plane's).
 
 `make datasheet` writes `doc/datasheet.md` and its plots in `doc/img` from the last `signoff run
 signoff/mixer.toml` in `build/signoff/mixer`, together with the IMD2 sweep of `make imd2-sweep`.
