@@ -73,23 +73,25 @@ ngspice (d_cosim, Verilator), its outputs reaching the mixer through sg13g2 stan
 buffers. By default it runs at the worst case of the last sign-off, slow_cold with mismatch
 sample 1 on the extracted core (`CORNER` and `SAMPLE` pick another, `SAMPLE=0` for nominal
 devices), and the model's search runs on the same draw in the same run folder. The run below
-(extracted core, slow_cold, sample 1, tree of commit 58528f3, 70 CPU-minutes, 60 of them the
-d_cosim transient) is recorded and does not gate CI.
+(extracted core, slow_cold, sample 1, tree of commit 13fa97a with the settle count of three
+cycles for each decision, 111 CPU-minutes, 102 of them the d_cosim transient) is recorded and does
+not gate CI.
 
 | Search | Transistors, logic in d_cosim (trials) | Model, same draw |
 |---|---|---|
-| LO_DC2 direct | 44 (32 48 40 44 46 45) | 45 |
+| LO_DC2 direct | 44 (32 48 40 44 46 45) | 44 |
 | LO_DC2 swapped | 45 (32 48 40 44 46 45) | 45 |
 | LO_DC2 stored | 45 | 45 |
 | LO_DC1 direct | 47 (32 48 40 44 46 47) | 46 |
 | LO_DC1 swapped | 46 (32 48 40 44 46 47) | 46 |
 | LO_DC1 stored | 47 | 46 |
 
-done rose at 4.18 us. At the stored codes (47, 45) the offset was -0.04 mV, the IIP2 +34.8 dBm
-and the gain 12.13 dB; at the model's codes (46, 45) the IIP2 was +33.4 dBm, as in the sign-off
-run. LO_DC1's direct search kept its last bit where the model drops it, because the model's
-offset step per LO_DC1 code at this draw (1.47 mV) is larger than the transistors' (0.58 mV);
-this stands on the pending list.
+done rose at 6.58 us. At the stored codes (47, 45) the offset was -0.04 mV (0.02 mV in the
+window after done), the IIP2 +34.8 dBm and the gain 12.13 dB; at the model's codes (46, 45) the
+offset was -0.62 mV and the IIP2 +33.4 dBm, as in the sign-off run. The earlier run on 58528f3,
+with one cycle for each decision, stored the same codes. LO_DC1's direct search kept its last
+bit where the model drops it, because the transistors' offset moved only 0.58 mV from LO_DC1 = 46
+to 47 at this draw, where the model's step is 1.47 mV; this stands on the pending list.
 
 `make crossings` ran the shortest bench of each block at the corner crossings of the plan, on
 the schematic; the design notes hold the table. M_P's drain margin misses its row at ss, 85 C,

@@ -28,24 +28,26 @@ phrase is left out here and the Source column names the netlist instead.
 |---|---|---|---|---|---|
 | Conversion voltage gain, RF port to differential baseband, extracted core | at least 9 dB | 9.317 dB | fast_hot | transistors, extracted core | met |
 | Differential output offset after calibration, transistors at the model's codes, 5% load imbalance and mismatch | at most 5 mV | 2.3106 mV | fast_hot seed 5 | transistors, extracted core | met |
-| IIP2 after calibration, model, 5% load imbalance and mismatch | at least 30 dBm | 32.395 dBm | slow_cold seed 2 | model, extracted core | met |
-| IIP2 of the model against the extracted transistors at the mid codes, before calibration | at most 3 dB | 1.9535 dB | typ | model and transistors, extracted core | met |
-| Calibration done after enable, 20 MHz clock, logic bench | at most 60 us | 3.937 us | typ | RTL in Icarus | met |
+| IIP2 after calibration, model, 5% load imbalance and mismatch | at least 30 dBm | 32.97 dBm | slow_cold seed 2 | model, extracted core | met |
+| IIP2 of the model against the extracted transistors at the mid codes, before calibration | at most 3 dB | 0.2927 dB | typ | model and transistors, extracted core | met |
+| Calibration done after enable, 20 MHz clock, logic bench | at most 60 us | 6.337 us | typ | RTL in Icarus | met |
 | Baseband -3 dB bandwidth, transistors | at least 40 MHz | 50.842 MHz | slow_cold | transistors, extracted core | met |
 | Supply power while active, transistors | at most 9 mW | 3.0335 mW | typ | transistors, extracted core | met |
 | Load imbalance (R_LP - R_LM) / R_L as drawn, the condition of the offset and IIP2 rows | at least 4.9, at most 5.1 % | 4.9998 % | typ | transistors, extracted core | met |
-| IIP2 after calibration, model, 5% load imbalance and mismatch (stretch) | at least 40 dBm | 32.395 dBm | slow_cold seed 2 | model, extracted core | missed (stretch) |
+| IIP2 after calibration, model, 5% load imbalance and mismatch (stretch) | at least 40 dBm | 32.97 dBm | slow_cold seed 2 | model, extracted core | missed (stretch) |
 | DSB noise figure at a 1 MHz output, estimate from .noise with the quad held in one state (stretch) | at most 12 dB | not measured |  | not measured | not measured (stretch) |
 | Whole circuit on transistors at the model's codes, nominal devices: IIP2 after calibration | at least 30 dBm | 39.46 dBm | typ | transistors, extracted core | met |
 | Whole circuit on transistors at the model's codes, every corner with mismatch: IIP2 after calibration | at least 30 dBm | 33.4 dBm | slow_cold seed 1 | transistors, extracted core | met |
 | Self-checking logic bench around the model: failed checks | at most 0 | 0 | typ | RTL in Icarus | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 | typ | RTL in Icarus | met |
-| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 37.78 ns | typ | routed logic, OpenROAD flow | met |
-| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.132 ns | typ | routed logic, OpenROAD flow | met |
+| Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 13.995 ns | typ | routed logic, OpenROAD flow | met |
+| Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.125 ns | typ | routed logic, OpenROAD flow | met |
 | Router and DRC violations of the routed logic | at most 0 | 0 | typ | routed logic, OpenROAD flow | met |
 | Least V_DS - V_DSAT of M_P and M_M over the conversion window (project row) | at least 50 mV | 56.647 mV | slow_cold | transistors, extracted core | met |
 | Conversion gain of the whole mixer at the calibrated codes, two-tone run (project row) | at least 9 dB | 9.143 dB | fast_hot seed 3 | transistors, extracted core | met |
-| IIP2 of the model against the transistors after calibration, at the model's codes, magnitude of the difference (project row) | at most 3 dB | 14.16 dB | fast_hot seed 2 | transistors, extracted core | missed, pending |
+| Offset step per LO_DC1 code with RF_EN high, signed, positive when a higher code raises V(OUTP) - V(OUTM) (project row) | at least 0.65, at most 2.5 mV | 1.9005 mV | fast_hot | transistors, extracted core | met |
+| Offset step per LO_DC2 code with RF_EN low, signed, positive when a higher code raises V(OUTP) - V(OUTM) (project row) | at least 0.65, at most 2.5 mV | 2.1009 mV | fast_hot | transistors, extracted core | met |
+| IIP2 of the model against the transistors after calibration, at the model's codes, magnitude of the difference (project row) | at most 3 dB | 14.132 dB | fast_hot seed 1 | transistors, extracted core | missed, pending |
 | Change of I_M between RF_EN high and low, magnitude (project row) | at most 1 % | 1.8732 % | fast_hot seed 1 | transistors, extracted core | missed, pending |
 | Shift of the comparator's decision threshold inside the mixer when the LO runs, worst of both phases, direct and swapped (project row) | at most 0.5 mV | 0.23924 mV | typ | transistors, extracted core | met |
 
@@ -71,9 +73,9 @@ figures referred to the source read 4.1 to 4.4 dB lower.
 
 | Figure | Source | At the RF pin: worst, where | At the source's available power: worst, where |
 |---|---|---|---|
-| IIP2 after calibration | model | +32.4 dBm, slow_cold seed 2 | +28.2 dBm, slow_cold seed 2 |
+| IIP2 after calibration | model | +33.0 dBm, slow_cold seed 2 | +28.8 dBm, slow_cold seed 2 |
 | IIP2 after calibration | transistors | +33.4 dBm, slow_cold seed 1 | +29.3 dBm, slow_cold seed 1 |
-| IIP2 at codes 32 and 32 | model | +30.4 dBm, typ | +26.2 dBm, typ |
+| IIP2 at codes 32 and 32 | model | +32.7 dBm, typ | +28.4 dBm, typ |
 | IIP2 at codes 32 and 32 | transistors | +32.4 dBm, typ | +28.1 dBm, typ |
 
 ## Pins
@@ -126,7 +128,7 @@ strings.
 A rising edge of cal_en starts the calibration, which runs on the 20 MHz clock. mixer_cal
 sets both codes to 32 and lowers rf_en, so M_P carries no current, and searches LO_DC2 by successive
 approximation, once direct and once with the comparator's inputs swapped. Each of the six decisions of a
-search gives the new code two cycles to settle before the comparator is read. The stored code is the
+search gives the new code 3 cycles to settle before the comparator is read. The stored code is the
 average of the two searches rounded half up, which cancels the comparator's own offset. rf_en then rises,
 and after M_P's bias has settled LO_DC1 is searched the same way. done rises with the stored LO_DC1. Later
 levels of cal_en are ignored, and the codes hold until the next rising edge or a reset.
@@ -135,16 +137,16 @@ levels of cal_en are ignored, and the codes hold until the next rising edge or a
 |---|---|---|---|---|
 | cal_en synchronised, codes set to 32 | 0 | 0 | 3 | 0.15 us |
 | settle with M_P off | 0 | 0 | 8 | 0.55 us |
-| LO_DC2 search, direct | 0 | 0 | 12 | 1.15 us |
-| settle after the swap | 0 | 1 | 2 | 1.25 us |
-| LO_DC2 search, swapped | 0 | 1 | 12 | 1.85 us |
-| settle with M_P biased, LO_DC2 stored | 1 | 0 | 16 | 2.65 us |
-| LO_DC1 search, direct | 1 | 0 | 12 | 3.25 us |
-| settle after the swap | 1 | 1 | 2 | 3.35 us |
-| LO_DC1 search, swapped; LO_DC1 stored, done | 1 | 1 | 12 | 3.95 us |
+| LO_DC2 search, direct | 0 | 0 | 24 | 1.75 us |
+| settle after the swap | 0 | 1 | 2 | 1.85 us |
+| LO_DC2 search, swapped | 0 | 1 | 24 | 3.05 us |
+| settle with M_P biased, LO_DC2 stored | 1 | 0 | 16 | 3.85 us |
+| LO_DC1 search, direct | 1 | 0 | 24 | 5.05 us |
+| settle after the swap | 1 | 1 | 2 | 5.15 us |
+| LO_DC1 search, swapped; LO_DC1 stored, done | 1 | 1 | 24 | 6.35 us |
 
-The phases follow the parameters of `rtl/mixer_cal.sv`. The 79 cycles take 3.95 us,
-and the logic bench measured 3.937 us from the cal_en edge to done because its cal_en
+The phases follow the parameters of `rtl/mixer_cal.sv`. The 127 cycles take 6.35 us,
+and the logic bench measured 6.337 us from the cal_en edge to done because its cal_en
 rises inside a clock cycle.
 
 The codes below come from the model's search, which reads the comparator thresholds taken on the
@@ -173,9 +175,26 @@ codes.
 | fast_hot seed 5 | 40 | 42 | 41 | 40 | 42 | 41 |
 
 The next plot holds the whole mixer at fixed codes and steps LO_DC1 at two LO_DC2 codes (`make
-imd2-sweep`, typ, nominal devices, schematic). The sweep's output holds no model columns yet, so only the transistors are shown.
+imd2-sweep`, typ, nominal devices, extracted core). The dashed lines are the model's prediction at the same codes.
 
 ![IIP2 and offset against LO_DC1](img/imd2_sweep.png)
+
+## Calibration on transistors
+
+`make cal-long` runs the whole calibration once on transistors, with mixer_control inside ngspice
+(d_cosim) and its outputs reaching the mixer through kit standard cells, at slow_cold seed 1
+(extracted core). The model's search runs on the same draw. This record does not gate CI.
+
+| Search | Transistors, logic in d_cosim | Trials | Model, same draw |
+|---|---|---|---|
+| LO_DC2 direct | 44 | 32 48 40 44 46 45 | 44 |
+| LO_DC2 swapped | 45 | 32 48 40 44 46 45 | 45 |
+| LO_DC2 stored | 45 |  | 45 |
+| LO_DC1 direct | 47 | 32 48 40 44 46 47 | 46 |
+| LO_DC1 swapped | 46 | 32 48 40 44 46 47 | 46 |
+| LO_DC1 stored | 47 |  | 46 |
+
+done rose 6.58 us after the start of the transient. At the stored codes the offset after done was 0.02 mV, the IIP2 +34.8 dBm and the gain 12.13 dB. At the model's codes the IIP2 was +33.4 dBm. The run took 111 CPU-minutes.
 
 ## Layout
 
@@ -201,11 +220,8 @@ The open items below are copied from `signoff/pending`, with the best figures re
 | `mixer:spec:i_m_shift` | 1.41 to 1.87% over the corners and seeds on the extracted core (limit 1%), 1.1 to 2.2% at the crossings on the schematic: with RF_EN low the outputs rise by 0.3 V and I_M follows them; three attempts recorded in the design notes (current injection 0.8 to 1.1% at the cost of IIP2, narrower switches 1.7%, a longer M_M 1.8%) |
 | `iip2-floor-extracted` | the calibrated IIP2 on the transistors clears +36 dBm at every corner and seed on the schematic (worst +36.2 dBm) but not on the extracted core (worst +33.4 dBm, slow_cold seed 1); the specification's +30 dBm holds on both |
 | `crossing-vds-margin` | M_P's V_DS - V_DSAT is 27 mV at ss, 85 C, 1.14 V with R and C high (project row, at least 50 mV; make crossings, schematic): the DAC window follows the supply, not M_P's V_DSAT; not mended yet |
-| `iip2-cal-stretch` | stretch, model: the model's calibrated IIP2 now carries the switches' own product and the small-signal split (doc/model.md), so it follows the transistors; the worst figure over the corners and seeds is in the CI run's table, the limit +40 dBm is missed where the transistors are under it (transistors at worst +33.4 dBm, slow_cold seed 1, extracted core) |
+| `iip2-cal-stretch` | stretch, model: +32.97 dBm at slow_cold seed 2 (limit +40 dBm), 13 of 15 corners and seeds under it, CI of 13fa97a, extracted core; the model follows the transistors, whose worst is +33.4 dBm (slow_cold seed 1) |
 | `nf-dsb-stretch` | stretch: the DSB noise-figure estimate groups the noise by the schematic's device names, so it runs on the schematic only (make noise): 12.9 dB at typ, 12.3 dB at slow_cold and 13.7 dB at fast_hot (limit 12 dB), mostly the gate networks' noise through the duty cycle; the stretch row reads not measured on the extracted core |
-| `cmp-clock-gate` | CMP_CLK is clk AND cmp_en (a kit AND gate in the cal-long deck, as the plan draws it outside the logic block); cmp_en changes just after a rising clock edge while clk is high, so the first and last CMP_CLK pulses are cut short, the last one to a runt of a few hundred ps; the decision of that pulse is never read, but a latch-based clock gate inside mixer_control would remove it; not built yet |
-| `mixer:spec:iip2_model_cal` | the model against the transistors after calibration misses 3 dB at some corners and seeds: 6.7 dB at fast_hot with nominal devices in a scratch run (model +43.9 against +37.1 dBm), 1.6 and 0.8 dB at typ and slow_cold; the model's two IMD2 terms nearly cancel at the calibrated codes, so a small error in either moves the sum by several dB; one attempt (the two-term model) recorded in the design notes |
-| `imd2-settling` | the transistor IMD2 at the calibrated codes drifts with the time since the LO started (20.5, 24.5 and 26.1 uV with the tones at 100, 200 and 300 ns, typ, extracted core), so the transistor IIP2 figures carry about 1 dB of settling; the bias that settles over hundreds of nanoseconds is not found yet |
-| `decision-settle` | each search decision leaves one 50 ns clock cycle for the new code to settle at the comparator; with a 10 to 15 ns time constant in the DAC and gate bias a 16-code step lags by 0.8 to 1.8 codes at slow_cold (review finding 26, worked by hand, not simulated); a settle count for each decision is not built yet |
+| `mixer:spec:iip2_model_cal` | the model against the transistors after calibration: 12 of 15 corners and seeds within 3 dB, worst 14.1 dB at fast_hot seed 1 (model +41.4 against +55.5 dBm on the transistors), then 4.0 and 3.1 dB (fast_hot seeds 5 and 3), CI of 13fa97a, extracted core; three attempts recorded in the design notes: Z_DP as a plane through three points (worst 14.2 dB, 10 of 15 within 3 dB, CI of 01771e4), Z_DP measured at the model's codes (the form the bench keeps, figures above) and every IMD2 parameter taken at the model's codes (3.6 to 8.2 dB on the five fast_hot seeds, scratch runs); the two IMD2 products are each about 50 uV at the calibrated codes and cancel to 3 to 30 uV, so a 10% error in either moves the IIP2 by several dB |
+| `imd2-settling` | the transistor IMD2 at the calibrated codes drifts with the time since the LO started (20.5, 24.5 and 26.1 uV with the tones at 100, 200 and 300 ns, typ, extracted core), so the transistor IIP2 figures carry up to about 0.6 dB of settling; cause as far as found: the LO's start moves DP and DM, and the gates of M_P and M_M (GRF, GMM) fall by 1.1 mV and recover through RB and RBM into the 8 pF caps with a time constant near 100 ns, while the offset has settled by 60 ns (design notes); on silicon the LO runs before calibration, so the settled figure counts; not mended: a later tone start in the final and parameter transients, or initial conditions on GRF and GMM, is not built |
 | `model-offset-step` | at slow_cold sample 1 on the extracted core the model's offset moves 1.47 mV per LO_DC1 code where the transistors move 0.58 mV (make cal-long), so the logic stored LO_DC1 = 47 where the model's search gives 46; a likely cause is that the phase-1 output levels are read 40 ns after each code step while a slower bias still settles (at typ seed 1 the level of the state at codes 36 and 52 still moved by about 1.5 mV between 30 ns and its window); not mended yet |
-| `ci-time` | the clean-clone .ci/run of 9a7e50a took 1935 s (32.3 minutes) on 8 cores, with a 60 CPU-minute cal-long run on one core for the first part of it; e60c955, before the model's new parameter runs, took 1522 s; the calibration bench's parameter transient grew from 500 to 675 ns and its runs from 340 to 440 s to 500 to 535 s, and the planted DAC fault's single rerun took 536 s after the spec runs; next steps: a shorter parameter transient (the phase-1 injection windows back to 40 ns with the tail fit) and a fault row on a shorter bench |

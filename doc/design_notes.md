@@ -352,6 +352,13 @@ fault is judged on the trim bench's LO_DC2 step, which it turns negative in an 8
 clean-clone CI of 13fa97a took 1560 s (spec runs 1325 s, fault reruns 219 s), with the model's new
 90 ns Z_DP run in every calibration run.
 
+**LO_DC1 stored one code above the model's at slow_cold seed 1.** `make cal-long` on the tree
+of 13fa97a, with three settle cycles for each decision, stored the same codes as the run on
+58528f3 with one cycle (47 and 45 against the model's 46 and 45), so the lag of the code at the
+decision is not the cause. The DAC's DC steps around codes 46 and 47 are 1.33 and 1.35 mV, and
+the trim bench reads 1.40 mV of offset a code at slow_cold with nominal devices, near the model's
+1.47 mV, while the transistors moved 0.58 mV from 46 to 47 on this draw. Not explained yet.
+
 ## Corner crossings
 
 `make crossings` runs the shortest bench of each block once at the crossings of the plan:
