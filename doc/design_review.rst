@@ -206,7 +206,8 @@ the routed logic top, mixer_control.
      - The ``logic`` bench, whose comparator sees the codes, swap and rf_en as they stood 2.5 cycles
        before each CMP_CLK edge, so a decision read one edge early is taken on the previous trial.
        It also counts every decision read on inputs that had not stood for three edges, the first of
-       each search apart. ``make cal-long`` has not been rerun with the settle count.
+       each search apart. ``make cal-long`` on 13fa97a (slow_cold seed 1, extracted core) ran
+       with the settle count and stored the same codes as before, done at 6.58 us.
    * - 27
      - CMP_CLK is clk gated by cmp_en outside the routed block. cmp_en changes just after a rising
        edge while clk is high, so the last CMP_CLK pulse is a runt, and a logic bench whose

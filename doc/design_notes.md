@@ -300,8 +300,8 @@ counted a fifth search, so it now picks them by busy. The settle count also move
 6.6 us into the cal-long transient, past the transient's bound of 6 us, which is now 7.5 us.
 A unit test with cmp_en half a cycle late fails on the old parser, and a digital-only ngspice run
 of the d_cosim library showed the new timing. The reader of the deck's VCD now takes its time
-unit from the file, because ngspice picks it from the transient step. cal-long itself was not
-rerun.
+unit from the file, because ngspice picks it from the transient step. The cal-long run on
+13fa97a then read done at 6.58 us and four searches.
 
 ## Calibration on transistors (cal-long)
 
