@@ -197,35 +197,34 @@ echo "bench done"
 """
 
 
-def transfer_deck(code1, code2):
-    return f"""* calibration: Z_DP of the whole mixer at LO_DC1 = {code1}, LO_DC2 = {code2}
-{header()}
+def held_codes_bench(code1, code2):
+    """The whole mixer at fixed codes with RF_EN high and the comparator idle."""
+    return f"""{header()}
 {mixer_instance()}
 {code_sources([(0, code1)], [(0, code2)])}
 Vrfen rfen 0 {{vdd}}
 Vswap swap 0 0
 Vclk cmpclk 0 0
-{bench_common()}
+{bench_common()}"""
+
+
+def transfer_deck(code1, code2):
+    return f"""* calibration: Z_DP of the whole mixer at LO_DC1 = {code1}, LO_DC2 = {code2}
+{held_codes_bench(code1, code2)}
 Rrf rf 0 50
 Binj 0 xmix.xcore.dp I={INJECTION:g}*sin(2*pi*{IMD2:.6g}*time)
 {transient_control(STEP, TRANSFER_END, MAX_STEP, ["v(outp)", "v(outm)"], "transfer.txt")}"""
 
 
-def measure_transfer(folder, parameters, code1, code2):
-    """Z_DP at the codes where the model is judged, in place of the plane's value there."""
+def measure_transfer(folder, code1, code2):
+    """Z_DP of the whole mixer at fixed codes, from a transfer run in the folder."""
     run(transfer_deck(code1, code2), "transfer", folder)
-    parameters.transfer[(code1, code2)] = read_transfer(os.path.join(folder, "transfer.txt"))
+    return read_transfer(os.path.join(folder, "transfer.txt"))
 
 
 def final_deck(code1, code2):
     return f"""* calibration: whole mixer at LO_DC1 = {code1}, LO_DC2 = {code2}
-{header()}
-{mixer_instance()}
-{code_sources([(0, code1)], [(0, code2)])}
-Vrfen rfen 0 {{vdd}}
-Vswap swap 0 0
-Vclk cmpclk 0 0
-{bench_common()}
+{held_codes_bench(code1, code2)}
 {tone_sources(FINAL_TONE_START, FLIP)}
 {transient_control(STEP, FINAL_END, MAX_STEP, ["v(outp)", "v(outm)", "v(rf)"], "final.txt")}"""
 
@@ -273,9 +272,6 @@ def main():
         figures = dict(extras)
         if arguments.codes:
             code1, code2 = (int(part) for part in arguments.codes.split(","))
-            figures["transfer_plane_ohm"] = abs(mixer.transfer_plane(code1, code2))
-            measure_transfer(folder, parameters, code1, code2)
-            figures["iip2_model_dbm"] = mixer.iip2_dbm(code1, code2)
         else:
             # The search sees the comparator's own thresholds at this corner and seed, taken
             # with the LO held; the threshold bench measures the shift that the LO adds.
@@ -287,11 +283,13 @@ def main():
             figures.update({f"code_{name}": value for name, value in result.items() if name.startswith(("direct", "swapped"))})
             figures["iip2_uncal_model_dbm"] = mixer.iip2_dbm(MID, MID)
             figures["iip2_cal_plane_dbm"] = mixer.iip2_dbm(code1, code2)
-            figures["transfer_plane_ohm"] = abs(mixer.transfer_plane(code1, code2))
-            measure_transfer(folder, parameters, code1, code2)
-            figures["iip2_cal_dbm"] = mixer.iip2_dbm(code1, code2)
             figures["offset_model_mv"] = 1e3 * mixer.offset(code1, code2)
+
+        # the model is judged with Z_DP measured at its codes
+        figures["transfer_plane_ohm"] = abs(mixer.transfer_plane(code1, code2))
+        parameters.transfer[(code1, code2)] = measure_transfer(folder, code1, code2)
         figures["transfer_ohm"] = abs(mixer.transfer(code1, code2))
+        figures["iip2_model_dbm" if arguments.codes else "iip2_cal_dbm"] = mixer.iip2_dbm(code1, code2)
         figures["lo_dc1"] = code1
         figures["lo_dc2"] = code2
         figures["i_p_ma"] = 1e3 * mixer.i_p

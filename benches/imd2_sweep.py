@@ -13,10 +13,8 @@ from concurrent.futures import ProcessPoolExecutor
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from analysis.waveform import MeasurementError  # noqa: E402
-from benches.calibration import extract_parameters, transfer_deck, transistor_figures  # noqa: E402
-from benches.mixer_deck import run  # noqa: E402
+from benches.calibration import extract_parameters, measure_transfer, transistor_figures  # noqa: E402
 from benches.mixer_deck import SimulationError  # noqa: E402
-from model.parameter_runs import read_transfer  # noqa: E402
 from model.mixer_model import Mixer  # noqa: E402
 
 COLUMNS = ["code1", "code2", "offset_mv", "imd2_re_uv", "imd2_im_uv", "iip2_tr_dbm", "product_2f1_dbc",
@@ -34,7 +32,6 @@ def point(folder, code1, code2):
     work = os.path.join(folder, f"c{code1:02d}_{code2:02d}")
     os.makedirs(work, exist_ok=True)
     figures = transistor_figures(work, code1, code2)
-    run(transfer_deck(code1, code2), "transfer", work)
     return {
         "code1": code1, "code2": code2,
         "offset_mv": figures["offset_mv"],
@@ -42,7 +39,7 @@ def point(folder, code1, code2):
         "imd2_im_uv": 1e6 * figures["imd2"].imag,
         "iip2_tr_dbm": figures["iip2_tr_dbm"],
         "product_2f1_dbc": figures["product_2f1_dbc"],
-        "transfer": read_transfer(os.path.join(work, "transfer.txt")),
+        "transfer": measure_transfer(work, code1, code2),
     }
 
 

@@ -61,11 +61,15 @@ def lines(log, key):
     return rows
 
 
+def transfer_on_tail(time, output, span):
+    """DP to V(OUTP) - V(OUTM) at f2 - f1 (ohm) over a window in ns; the test current is INJECTION sin(2 pi f t)."""
+    return phasor_on_tail(time, output, F2 - F1, *window(span)) / (-1j * INJECTION)
+
+
 def read_transfer(path):
-    """DP to V(OUTP) - V(OUTM) at f2 - f1 (ohm) from the waveform of one transfer run."""
+    """Z_DP from the waveform of one transfer run."""
     time, outp, outm = read_wrdata(path, ["v(outp)", "v(outm)"])
-    response = phasor_on_tail(time, outp - outm, F2 - F1, *window(TRANSFER_WINDOW))
-    return response / (-1j * INJECTION)
+    return transfer_on_tail(time, outp - outm, TRANSFER_WINDOW)
 
 
 def read_parameters(folder, vdd):
@@ -92,12 +96,11 @@ def read_parameters(folder, vdd):
     levels = {name: (mean(time, outp, *window(state[4])), mean(time, outm, *window(state[4])))
               for name, state in STATES.items()}
 
-    # DP to the differential output at f2 - f1; the test current is INJECTION sin(2 pi f t)
+    # DP to the differential output at f2 - f1
     transfer = {}
     for name in INJECTED:
         _, code1, code2, _, span = STATES[name]
-        response = phasor_on_tail(time, output, F2 - F1, *window(span))
-        transfer[(code1, code2)] = response / (-1j * INJECTION)
+        transfer[(code1, code2)] = transfer_on_tail(time, output, span)
 
     # M_P at the tones: gate voltages and its own f2 - f1 current
     span = window(STATES["tones"][4])
