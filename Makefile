@@ -28,12 +28,12 @@ typ: netlist layout
 	signoff sim $(CONFIG) calibration --corner typ --samples 0
 
 corners: netlist layout
-	for corner in typ slow_cold fast_hot; do \
+	for corner in typ slow_cold fast_hot slow_hot; do \
 	  signoff sim $(CONFIG) conversion --corner $$corner --samples 0 || exit 1; \
 	done
 
 mc: netlist layout
-	for corner in typ slow_cold fast_hot; do \
+	for corner in typ slow_cold fast_hot slow_hot; do \
 	  signoff sim $(CONFIG) calibration --corner $$corner --samples 5 || exit 1; \
 	done
 

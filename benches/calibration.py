@@ -19,8 +19,8 @@ from analysis import metrics  # noqa: E402
 from analysis.tones import F1, F2, IF1, TONE_AMPLITUDE  # noqa: E402
 from analysis.waveform import MeasurementError, mean, phasor, read_wrdata  # noqa: E402
 from benches.comparator_threshold import NAMES, extract_thresholds  # noqa: E402
-from benches.mixer_deck import (RF_COPIES, SimulationError, bench_common, code_sources, header,  # noqa: E402
-                                mixer_instance, pwl_source, run, transient_control)
+from benches.mixer_deck import (EDGE, RF_COPIES, SimulationError, bench_common, code_sources,  # noqa: E402
+                                header, mixer_instance, pwl_source, run, transient_control)
 from model.mixer_model import HIGH, LOW, MID, Mixer  # noqa: E402
 from model.parameter_runs import (COPY_LEAD, INJECTION, INJECTION_END, NS, PARAMETER_END, RF_INJECTION, STATES,  # noqa: E402
                                   SWITCHING_TONES, TONE_END, TONE_START, TRANSFER_END, read_parameters,
@@ -32,6 +32,11 @@ MAX_STEP = "13.28p"      # 1/32 of the LO period
 
 # replayed copy of M_P: every other sample
 COPY_DECIMATION = 2
+
+# gates of M_P and M_M held to V(IREF) after the LO starts and after each code step
+GATE_HOLD = 20               # ns
+GATE_HOLD_CONDUCTANCE = 5e-3  # S, 1.7 ns against the 8 pF caps
+GATE_RELEASE = 1             # ns
 
 # final transient, ns
 OFFSET_WINDOW = (100, 200)
@@ -130,6 +135,52 @@ Bt2 rfs rft1 V={TONE_AMPLITUDE}*sin(2*pi*{F2:.6g}*(time-{start}n))*{gate2}
 Rrf rfs rf 50"""
 
 
+def gate_hold_levels(starts):
+    """(time in ns, level) corners of the hold's control, on for GATE_HOLD ns from each start."""
+    ordered = sorted(starts)
+    if not ordered or ordered[0] < 0:
+        raise ValueError(f"hold starts must be at or after 0: {starts}")
+    for earlier, later in zip(ordered, ordered[1:]):
+        if later < earlier + GATE_HOLD + GATE_RELEASE + EDGE / NS:
+            raise ValueError(f"holds at {earlier} and {later} ns overlap")
+    points = []
+    for start in ordered:
+        if start > 0:
+            points += [(start, 0), (start + EDGE / NS, 1)]
+        else:
+            points.append((0, 1))
+        points += [(start + GATE_HOLD, 1), (start + GATE_HOLD + GATE_RELEASE, 0)]
+    if ordered[0] > 0:
+        points.insert(0, (0, 0))
+    return points
+
+
+def gate_hold(starts):
+    """Hold the gates of M_P and M_M to V(IREF) for GATE_HOLD ns from each start (ns).
+
+    The LO's start and each code step move DP and DM by up to 63 mV, and C_gd carries about
+    1 mV of that onto the gates. Through RB and RBM into the 8 pF caps they would take some
+    100 ns to return to V(IREF), where they sit while the LO runs, so the hold returns them at
+    once. It draws nothing from IREF and nothing in the operating point.
+    """
+    corners = " ".join(f"{time:g}n {level}" for time, level in gate_hold_levels(starts))
+    lines = [f"Vhold hold 0 pwl({corners})"]
+    for name, gate in (("p", "xmix.xcore.grf"), ("m", "xmix.xcore.gmm")):
+        lines.append(f"Bhold{name} {gate} 0 I={GATE_HOLD_CONDUCTANCE:g}*v(hold)*(v({gate})-v(iref))")
+    return "\n".join(lines)
+
+
+def hold_starts():
+    """Starts (ns) of the parameter transient's states with RF_EN high and new codes or a new RF_EN."""
+    starts = []
+    previous = None
+    for start, code1, code2, enable, _ in sorted(STATES.values()):
+        if enable and (code1, code2, enable) != previous:
+            starts.append(start)
+        previous = (code1, code2, enable)
+    return starts
+
+
 def injection_sources():
     """Test currents into DP: 20 MHz through phase 1, then two RF tones with the RF port quiet."""
     start = STATES["switching"][0]
@@ -159,6 +210,7 @@ Vclk cmpclk 0 0
 {bench_common()}
 {tone_sources(TONE_START, stop=TONE_END)}
 {injection_sources()}
+{gate_hold(hold_starts())}
 {transient_control(STEP, PARAMETER_END, MAX_STEP, PARAMETER_VECTORS, "parameters.txt")}"""
 
 
@@ -205,7 +257,8 @@ def held_codes_bench(code1, code2):
 Vrfen rfen 0 {{vdd}}
 Vswap swap 0 0
 Vclk cmpclk 0 0
-{bench_common()}"""
+{bench_common()}
+{gate_hold([0])}"""
 
 
 def transfer_deck(code1, code2):

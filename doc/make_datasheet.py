@@ -733,7 +733,7 @@ phrase is left out here and the Source column names the netlist instead.
 
 {specification}
 
-![Conversion gain against IF at the three corners]({images['gain']})
+![Conversion gain against IF at the locked corners]({images['gain']})
 
 *Conversion gain from the RF pin to the differential output at codes 32 and 32, transistors on the
 extracted core, conversion runs of `signoff run {CONFIG}`. The 15 tones are 3.16 mV each at the source.*

@@ -273,8 +273,25 @@ longer settle would read them up to about 0.6 dB lower. A 600 ns run with the LO
 core, nominal devices, codes 42 and 42, CI run folder of 13fa97a) found the slow bias. The
 differential offset held at -2.06 mV from 60 ns on, but GRF and GMM fell from 388.3 and 388.4 mV
 to 387.2 mV with a time constant near 100 ns, DP rose from 284.4 to 285.6 mV and the output common
-mode rose by 7.6 mV between 20 and 590 ns. The LO's start moves DP and DM, which most likely couple into the
-gates through C_gd, and the gates recover through RB and RBM into the 8 pF caps. Not fixed yet.
+mode rose by 7.6 mV between 20 and 590 ns.
+
+A 900 ns run of the final deck with the LO alone until the tones at 600 ns (typ, extracted core,
+nominal devices, codes 42 and 42, 286 CPU-seconds) found the cause. DP and DM step from 223 mV in
+the operating point to about 286 mV within 2 ns of the LO's start, and C_gd lifts GRF and GMM by
+1.2 and 1.3 mV. They return through RB and RBM into the 8 pF caps with time constants of 108 and
+95 ns. IREF moved by no more than 0.08 mV and the gates settled onto it, within 0.04 mV of the
+operating point, so the charge on the gates is the slow node and V(IREF) sets the level. Each
+code step of the parameter transient kicks the gates again, by 0.25 mV at the step into the
+tones. Fix: the calibration bench holds each gate to V(IREF) through 5 mS for 20 ns after the
+LO's start and after each code step of the parameter transient, with a current source that draws
+nothing from IREF and is off in every measurement window. This stands in for the LO that runs
+long before calibration on silicon. IIP2 at codes 42 and 42 then read +38.55 and +38.57 dBm with
+the tones at 200 and 400 ns (+38.59 dBm at 600 ns without the hold), and +32.27 dBm at codes 32
+and 32 for both. With the hold, `signoff sim` of the calibration bench at typ kept codes 42 and
+42, with the transistor IIP2 at +38.55 dBm instead of +39.46 dBm and the model 0.11 dB away
+instead of 0.74 dB, in 432 CPU-seconds against 438. At slow_cold with nominal devices the
+transistors read +32.96 dBm instead of +34.22 dBm, and the model's difference grew from 0.50 to
+1.11 dB. The two-tone bench's difference at typ fell from 0.29 to 0.003 dB.
 
 ## Calibration logic
 
