@@ -102,6 +102,22 @@ alone could reach the limit. Fix: 130 ohm coarse segments for 1.7 mV a code, and
 measurement codes moved to 36 and 52 so that they bracket the nulls (43 to 48) instead of
 extrapolating past them. Every code step stays positive (1.73 to 2.30 mV at typ).
 
+**DAC outputs a few mV below their DC levels with the LO running.** Each 5 kohm gate bias
+resistor of lo_bias returns the LO to its DAC output, which had only 10 fF of wiring behind the
+string and swung 135 to 180 mV peak to peak. The selected PMOS rectified this and pulled the
+average 4 to 6 mV below the DC sweep, by an amount that changed from code to code. With the codes
+held for 200 ns (slow_cold, sample 1, extracted core, LO_DC2 = 45) LO_DC1's average moved 1.18,
+0.48 and 2.46 mV from code 45 to 48, where the DC sweep gives 1.33, 1.35 and 1.74 mV, and the
+offset moved 1.29, 0.58 and 2.76 mV. The same pattern showed in every coarse segment with nominal
+devices. With LO_DC1 forced to its DC levels the offset moved 1.44 mV from 46 to 47, so the quad
+follows its gate bias smoothly. A level transient that gave the model the LO-running levels was
+tried first and made the search store the logic's codes, but it cost some 6 CPU-minutes in every
+calibration run. Fix: a 0.49 pF cap_cmim from each bias feed of lo_bias to VSS. The ripple at the
+DAC output falls to 11 mV peak to peak and the drop to 0.02 mV. In held-code runs of the final
+design (slow_cold, sample 1, extracted core, LO_DC2 = 40) LO_DC1's offset then moved 1.11, 1.37
+and 1.09 mV from code 38 to 41, where the DC sweep gives 1.08, 1.33 and 1.07 mV. The caps cost
+0.015 dB of gain at fast_hot (conversion bench, LO at the gates 0.247 V instead of 0.249 V).
+
 ## comparator and input_swap
 
 Block runs of the pair, sources of 400 ohm in parallel with 6.6 pF, schematic netlists. The
@@ -372,9 +388,10 @@ clean-clone CI of 13fa97a took 1560 s (spec runs 1325 s, fault reruns 219 s), wi
 **LO_DC1 stored one code above the model's at slow_cold seed 1.** `make cal-long` on the tree
 of 13fa97a, with three settle cycles for each decision, stored the same codes as the run on
 58528f3 with one cycle (47 and 45 against the model's 46 and 45), so the lag of the code at the
-decision is not the cause. The DAC's DC steps around codes 46 and 47 are 1.33 and 1.35 mV, and
-the trim bench reads 1.40 mV of offset a code at slow_cold with nominal devices, near the model's
-1.47 mV, while the transistors moved 0.58 mV from 46 to 47 on this draw. Not explained yet.
+decision is not the cause. The transistors moved 0.58 mV from 46 to 47 where the DC sweep and the
+model gave 1.35 and 1.47 mV. The cause was the LO rectified at the DAC output (see lo_dac above):
+the calibration bench's final deck gave -0.62 and -0.04 mV at (46, 45) and (47, 45), as cal-long
+did, so both netlists draw the same mismatch. The bias feed caps remove it.
 
 ## Corner crossings
 
@@ -401,8 +418,29 @@ DAC string off VDD and sat at 830 mV there, while M_P's V_DSAT is about 150 mV w
 conversion runs at ss and 85 C gave 64 mV at 1.2 V with R and C low, 52 mV at 1.2 V with R and C
 high, 33 mV at 1.14 V with typical passives and 27 mV at 1.14 V with R and C high, so the supply
 costs about 0.4 V/V of margin. The locked slow_cold corner is cold, where V_DSAT is some 35 mV
-lower, so it does not show. Not mended yet: a string that tracks M_P's V_DSAT rather than the
-supply is the likely fix, and the case stands on the pending list. The gain of 9.18 dB at ss,
+lower, so it does not show.
+
+Raising the whole window does not help, because the switches near triode at ff: scratch
+conversion runs on the extracted core lost 0.43 dB of gain at ff, 85 C, 1.14 V for 17 mV more
+margin. So DP has to rise at ss and stay put at ff. A replica at a higher current density and a
+PMOS in place of RBOT both failed to do this in DC operating points. Two circuits were tried in
+lo_dac, each with the conversion bench on the extracted core:
+
+1. The replica on an 8/0.5 um NMOS in triode, and a 240/0.13 um NMOS with its gate at VDD in
+   series with RBOT. It met the margins (54.2 mV at ss, 85 C, 1.14 V with R and C high) but
+   starved the string at slow_cold, where the trim bench read 0.60 mV a code for LO_DC1.
+2. The replica on the same triode NMOS, whose drop rises from 30 mV at slow_cold to 60 mV at
+   slow_hot as M_P's V_DSAT does, and an 8.8/0.13 um NMOS with its gate at VDD across RBOT. It is
+   off at ss and 1.14 V and carries 70 to 120 uA at ff, so the window rises at ss and falls at ff
+   and at high supply. This is the design now.
+
+With attempt 2 and the bias feed caps, `signoff sim` of the conversion bench (extracted core,
+codes 32 and 32) read margins of 106.7 mV at typ, 87.3 mV at slow_cold, 92.2 mV at fast_hot,
+79.3 mV at slow_hot, 62.9 mV at ss, 85 C, 1.14 V with R and C high and 52.6 mV at ff, 85 C,
+1.14 V, with gains of 10.80, 12.10, 9.39, 8.58, 9.17 and 8.85 dB. The trim bench read 1.05 to
+2.07 mV a code at typ, slow_cold and fast_hot. The gain at ff, 85 C, 1.14 V was 8.84 dB before
+the change, so the hot, low-supply end still misses 9 dB on the extraction, which is on the
+pending list. The gain of 9.18 dB at ss,
 85 C with R and C low leaves 0.2 dB on the schematic and I_M's shift reads 1.1 to 2.2% there.
 
 ## Noise estimate
