@@ -176,3 +176,63 @@ def test_missing_transfer_point_fails():
     del broken.transfer[(HIGH, MID)]
     with pytest.raises(KeyError):
         Mixer(broken).iip2_dbm(MID, MID)
+
+
+# parameter points read before the DAC outputs settled
+
+def lagging_parameters(lags, kappa):
+    """Output levels of the duty cycles at the DAC outputs that each window saw, its code's level plus a lag (V)."""
+    def eta_at(level, skew):
+        return 0.5 + SLOPE * (level - DAC[MID]) + skew
+
+    phase2, phase2_dac = {}, {}
+    for code in (LOW, HIGH):
+        level = DAC[code] + lags[("phase2", code)]
+        eta = eta_at(level, -0.003)
+        phase2[code] = (VDD - R_P * (1 - eta) * I_M, VDD - R_M * eta * I_M)
+        phase2_dac[code] = level
+
+    phase1, phase1_dac = {}, {}
+    for codes in ((LOW, MID), (HIGH, MID), (LOW, HIGH)):
+        level1 = DAC[codes[0]] + lags[("phase1", codes, 1)]
+        level2 = DAC[codes[1]] + lags[("phase1", codes, 2)]
+        eta = eta_at(level1, 0.004)
+        pair2 = eta_at(level2, -0.003)
+        outp = VDD - R_P * (1 - eta) * I_P - R_P * (1 - pair2) * I_M
+        outm = VDD - R_M * eta * I_P - R_M * pair2 * I_M
+        differential = -((1 - pair2) * R_P - pair2 * R_M) * I_M * (kappa - 1.0)
+        phase1[codes] = (outp + differential / 2, outm - differential / 2)
+        phase1_dac[codes] = (level1, level2)
+
+    params = parameters(kappa=kappa)
+    params.phase1, params.phase2 = phase1, phase2
+    params.phase1_dac, params.phase2_dac = phase1_dac, phase2_dac
+    return params
+
+
+LAGS = {("phase2", LOW): 0.09e-3, ("phase2", HIGH): -1.05e-3,
+        ("phase1", (LOW, MID), 1): -0.03e-3, ("phase1", (LOW, MID), 2): 0.17e-3,
+        ("phase1", (HIGH, MID), 1): -0.58e-3, ("phase1", (HIGH, MID), 2): 0.20e-3,
+        ("phase1", (LOW, HIGH), 1): 0.13e-3, ("phase1", (LOW, HIGH), 2): -0.50e-3}
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("kappa", [1.0, 0.7])
+def test_points_sit_at_the_levels_their_windows_saw(sign, kappa):
+    lags = {key: sign * lag for key, lag in LAGS.items()}
+    params = lagging_parameters(lags, kappa)
+    mixer = Mixer(params)
+    # With unequal loads the shunted part of pair 2 is not common mode, which moves I_P a little.
+    tolerance = 1e-9 if kappa == 1.0 else 20e-6
+    assert mixer.kappa == pytest.approx(kappa, rel=1e-3)
+    assert mixer.i_p == pytest.approx(I_P, rel=1e-3)
+    assert mixer.i_m == pytest.approx(I_M, rel=1e-9)
+    for code1, code2 in ((47, 45), (32, 32), (5, 60), (60, 5)):
+        truth = truth_offset(code1, code2, 0.004, -0.003, kappa=kappa)
+        assert mixer.offset(code1, code2) == pytest.approx(truth, abs=tolerance)
+        assert mixer.offset(code1, code2, rf_en=False) == pytest.approx(
+            truth_offset(code1, code2, 0.004, -0.003, rf_en=False), abs=1e-9)
+
+    # the same points placed at their codes' levels miss by a good part of a code's step
+    params.phase1_dac, params.phase2_dac = {}, {}
+    assert abs(Mixer(params).offset(47, 45) - truth_offset(47, 45, 0.004, -0.003, kappa=kappa)) > 0.2e-3

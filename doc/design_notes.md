@@ -272,6 +272,13 @@ moves the IIP2 by several dB, and a seed whose transistors reach a deep null (se
 lies beyond what any of the three forms predicts. The bench keeps attempt 2, and the row stays
 on the pending list with its figure from CI.
 
+**Duty points read before the DAC had settled.** The parameter transient holds each code for
+40 ns before its window. After a 16-code step the DAC output there still lagged its DC level by
+up to 0.58 mV for LO_DC1 and 1.05 mV for LO_DC2 (typ, extracted core, with the bias feed caps),
+so duty slopes placed at the codes' DC levels read 2.6 and 4.8% low. Fix: the transient also
+saves both DAC outputs, and each duty point, like the phase-2 levels from which I_P and kappa
+are taken, sits at the DAC output averaged over its own window. The run costs no more time.
+
 **A copy of M_P in the parameter transient cost 70% more time points.** The copy's drain follows
 DP's LO ripple through an E source, and the step control then follows the copy's charges: a 270 ns
 piece of the deck took 35,800 time points with the copy and 20,400 without. Fix: the copy runs in a
