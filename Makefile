@@ -42,7 +42,7 @@ noise: netlist
 	signoff sim $(CONFIG) noise --schematic
 
 # shortest benches at the corner crossings, outside CI
-CROSSINGS := ff_hot_low,ss_hot_low_wcs,ss_hot_bcs,ff_cold_wcs,ss_cold_bcs
+CROSSINGS := ff_hot_low,ff_hot_low_wcs,ss_hot_low_wcs,ss_hot_bcs,ff_cold_wcs,ss_cold_bcs
 crossings: netlist layout
 	signoff sim benches/crossings.toml conversion threshold_dc calibration --corner $(CROSSINGS) --samples 0
 

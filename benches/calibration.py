@@ -22,9 +22,9 @@ from benches.comparator_threshold import NAMES, extract_thresholds  # noqa: E402
 from benches.mixer_deck import (EDGE, RF_COPIES, SimulationError, bench_common, code_sources,  # noqa: E402
                                 header, mixer_instance, pwl_source, run, transient_control)
 from model.mixer_model import HIGH, LOW, MID, Mixer  # noqa: E402
-from model.parameter_runs import (COPY_LEAD, DAC_VECTORS, INJECTION, INJECTION_END, NS, PARAMETER_END,  # noqa: E402
-                                  RF_INJECTION, STATES, SWITCHING_TONES, TONE_END, TONE_START, TRANSFER_END,
-                                  read_parameters, read_transfer, window)
+from model.parameter_runs import (COPY_LEAD, INJECTION, INJECTION_END, NS, PARAMETER_END, RF_INJECTION, STATES,  # noqa: E402
+                                  SWITCHING_TONES, TONE_END, TONE_START, TRANSFER_END, read_parameters,
+                                  read_transfer, window)
 
 IMD2 = F2 - F1
 STEP = "5p"
@@ -192,7 +192,7 @@ def injection_sources():
     return "\n".join(lines)
 
 
-PARAMETER_VECTORS = ["v(outp)", "v(outm)", "v(rf)", "v(xmix.xcore.grf)", "v(xmix.xcore.dp)"] + DAC_VECTORS
+PARAMETER_VECTORS = ["v(outp)", "v(outm)", "v(rf)", "v(xmix.xcore.grf)", "v(xmix.xcore.dp)"]
 
 
 def parameter_deck():

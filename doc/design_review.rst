@@ -7,7 +7,11 @@ or run that covers the fix. Findings 13 to 16 came from a second reading of the 
 the specification, and finding 17 is the review of the one architecture change made since.
 Findings 18 to 25 came from the review of the landed design, after the first complete CI run.
 Findings 26 to 31 came from a fresh reading of the changed plan: the model's new IMD2 term and
-the routed logic top, mixer_control.
+the routed logic top, mixer_control. Findings 32 to 34 came from a fresh reading of a
+change to lo_bias and lo_dac (bias feed caps and a DAC window that rises at ss and falls at ff),
+against the requirements alone, with the reader's own DC and transient runs of the two cells on
+the kit's models. The change was then taken out (design notes, lo_dac and corner crossings), and
+the crossing of finding 32 stays in ``make crossings``.
 
 .. list-table::
    :header-rows: 1
@@ -257,3 +261,36 @@ the routed logic top, mixer_control.
        drain-margin probe reads on every conversion run. A current source alone on a misspelt
        node would leave ngspice a singular matrix, which voids the run.
      - ``conversion`` reads V(DP) for ``vds_margin_mv`` on the extracted core.
+   * - 32
+     - The near-threshold NMOS across RBOT makes the gate DC depend on the absolute sheet
+       resistance at ff: code 32 spans 33.6 mV from R low to R high at ff, 85 C, 1.14 V (11.8 mV
+       with that NMOS off). The plan's crossings name no passives at ff, 85 C, 1.14 V, and with R and
+       C high M_P's V_DS - V_DSAT falls below 50 mV.
+     - moderate
+     - The change was taken out. The crossing is added to ``make crossings`` (ff_hot_low_wcs).
+       The conversion bench on the extracted core read 36.7 mV and 8.76 dB there with the change,
+       and 44.4 mV and 8.50 dB with the window as it stands, so the case misses with either
+       window. Current injection at the gm stage's drains is the planned mend.
+     - ``make crossings`` (ff_hot_low_wcs); listed in ``signoff/pending`` (crossing-vds-margin).
+   * - 33
+     - The LSB falls to about 1.1 mV at slow_cold, where some 0.21 V is left across RTOP, so the
+       range above code 32 (31 codes) no longer covers the plan's budget of the 5% loads, six
+       sigma of switch mismatch and five codes of comparator offset (35 to 37 codes against
+       30.6 to 32.6 with the old 1.3 mV step). A typical seed fits; the failure needs about
+       2.5 sigma of comparator offset and 2 sigma of switch mismatch in the same direction.
+     - moderate
+     - The change was taken out, so the step stays at 1.3 mV or more at slow_cold. The
+       calibration's codes at every corner and seed show the range in use, and
+       ``make cal-model`` runs the model's search on the same draws with comparator offsets of
+       -10 to +10 mV, about five sigma, and writes the codes of every search, so a search that
+       ends at code 0 or 63 shows there.
+     - ``calibration`` codes in CI; ``make cal-model`` on the CI's run folders.
+   * - 34
+     - Mismatch of the two DAC copies moves code 32 by 4.3 mV sigma at ff, 85 C, 1.14 V (6.1 mV
+       sigma between the copies, mostly the replica MREP), and the nominal drain margin there is
+       only 2.6 mV above the 50 mV row, so a third of the seeds would fall under it.
+     - minor
+     - The change was taken out. With it, five seeds at ff, 85 C, 1.14 V read 44.9 to 53.5 mV
+       (3.5 mV sigma); a window chosen again for the next core is to hold the margin with
+       mismatch included.
+     - ``signoff sim benches/crossings.toml conversion --corner ff_hot_low --samples 5``.

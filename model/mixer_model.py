@@ -32,10 +32,6 @@ class Parameters:
                            # and at any codes where it was measured on its own
     switching: complex     # the switches' own f2 - f1 output per conj(I1) I2 of RF current into DP (V/A^2)
     thresholds: dict = field(default_factory=dict)   # (rf_en, swap) -> comparator threshold (V)
-    # DAC outputs averaged over the windows of the parameter transient, where a point that is
-    # missing sits at its code's level in dac1 or dac2
-    phase1_dac: dict = field(default_factory=dict)   # (LO_DC1, LO_DC2) -> (V_DC1, V_DC2) (V)
-    phase2_dac: dict = field(default_factory=dict)   # LO_DC2 -> V_DC2 with RF_EN low (V)
 
 
 def line(points, x):
@@ -49,15 +45,6 @@ class Mixer:
         self.p = parameters
         p = parameters
 
-        # DAC outputs at the parameter points
-        # Each point is placed at the DAC output that its own window saw. The parameter transient
-        # holds a code for 40 ns before its window, and the outputs still lag their DC levels there.
-        def seen1(codes):
-            return p.phase1_dac.get(codes, (p.dac1[codes[0]], p.dac2[codes[1]]))
-
-        def seen2(code):
-            return p.phase2_dac.get(code, p.dac2[code])
-
         # pair 2 alone: VDD - V(OUTP) = R_LP eta_M2 I_M, VDD - V(OUTM) = R_LM eta_P2 I_M
         eta_p2 = []
         currents_m = []
@@ -66,20 +53,15 @@ class Mixer:
             through_m2 = (p.vdd - outp) / p.r_p
             through_p2 = (p.vdd - outm) / p.r_m
             currents_m.append(through_m2 + through_p2)
-            eta_p2.append((seen2(code), through_p2 / (through_m2 + through_p2)))
+            eta_p2.append((p.dac2[code], through_p2 / (through_m2 + through_p2)))
         self.eta_p2_points = eta_p2
         self.i_m = sum(currents_m) / len(currents_m)
 
         # I_P from the rise of both outputs when pair 1 is switched off
-        def phase2_level(side, level):
-            return line([(seen2(c), p.phase2[c][side]) for c in sorted(p.phase2)], level)
-
-        def phase2_offset(level):
-            return phase2_level(0, level) - phase2_level(1, level)
-
+        phase2_mid = [line([(p.dac2[c], p.phase2[c][side]) for c in sorted(p.phase2)], p.dac2[MID])
+                      for side in (0, 1)]
         outp_a, outm_a = p.phase1[(LOW, MID)]
-        level2_a = seen1((LOW, MID))[1]
-        self.i_p = (phase2_level(0, level2_a) - outp_a) / p.r_p + (phase2_level(1, level2_a) - outm_a) / p.r_m
+        self.i_p = (phase2_mid[0] - outp_a) / p.r_p + (phase2_mid[1] - outm_a) / p.r_m
 
         # With pair 1 switching, its switches shunt the loads, so pair 2 moves the output
         # by kappa times what it does with RF_EN low. We take kappa from a step of LO_DC2.
@@ -87,29 +69,20 @@ class Mixer:
             return levels[0] - levels[1]
 
         step2_phase1 = differential(p.phase1[(LOW, HIGH)]) - differential(p.phase1[(LOW, MID)])
-        step2_phase2 = phase2_offset(seen1((LOW, HIGH))[1]) - phase2_offset(level2_a)
-        drift1 = seen1((LOW, HIGH))[0] - seen1((LOW, MID))[0]
+        step2_phase2 = differential(p.phase2[HIGH]) - self._phase2_offset(MID)
+        self.kappa = step2_phase1 / step2_phase2
 
         # pair 1's own part, then eta_M1 from term1 = (1 - eta_M1) R_LP - eta_M1 R_LM
-        def eta_m1_points(kappa):
-            points = []
-            for code in (LOW, HIGH):
-                level1, level2 = seen1((code, MID))
-                pair1 = differential(p.phase1[(code, MID)]) + kappa * self._term2_at(level2) * self.i_m
-                term1 = -pair1 / self.i_p
-                points.append((level1, (p.r_p - term1) / (p.r_p + p.r_m)))
-            return points
+        eta_m1 = []
+        for code in (LOW, HIGH):
+            pair1 = differential(p.phase1[(code, MID)]) + self.kappa * self.term2(MID) * self.i_m
+            term1 = -pair1 / self.i_p
+            eta_m1.append((p.dac1[code], (p.r_p - term1) / (p.r_p + p.r_m)))
+        self.eta_m1_points = eta_m1
 
-        # LO_DC1's output drifts a little between the two states of the LO_DC2 step, so pair 1's
-        # share of that step is taken out with eta_M1's slope, which itself needs kappa.
-        # Three passes settle both.
-        kappa = step2_phase1 / step2_phase2
-        for _ in range(3):
-            (low, eta_low), (high, eta_high) = eta_m1_points(kappa)
-            slope1 = (eta_high - eta_low) / (high - low)
-            kappa = (step2_phase1 - (p.r_p + p.r_m) * slope1 * drift1 * self.i_p) / step2_phase2
-        self.kappa = kappa
-        self.eta_m1_points = eta_m1_points(kappa)
+    def _phase2_offset(self, code):
+        p = self.p
+        return line([(p.dac2[c], p.phase2[c][0] - p.phase2[c][1]) for c in sorted(p.phase2)], p.dac2[code])
 
     # duty cycles against code
     def eta_p2(self, code):
@@ -126,10 +99,7 @@ class Mixer:
 
     def term2(self, code2):
         """eta_M2 R_LP - eta_P2 R_LM, the factor that carries I_M."""
-        return self._term2_at(self.p.dac2[code2])
-
-    def _term2_at(self, level):
-        eta_p2 = line(self.eta_p2_points, level)
+        eta_p2 = self.eta_p2(code2)
         return (1.0 - eta_p2) * self.p.r_p - eta_p2 * self.p.r_m
 
     def offset(self, code1, code2, rf_en=True):

@@ -34,7 +34,6 @@ INJECTED = ("phase1_low", "phase1_pair2", "phase1_high")
 RF_INJECTION = 300e-6      # amplitude of each RF current into DP, near M_P's own (A)
 SWITCHING_TONES = (F2, F2 + (F2 - F1))
 COPY_LEAD = 20             # the replayed copy of M_P starts this long before the tones window (ns)
-DAC_VECTORS = ["v(xmix.vdc1)", "v(xmix.vdc2)"]
 
 # Z_DP alone at the codes where the model is judged: the 20 MHz test current with the codes held
 TRANSFER_END = 90
@@ -90,14 +89,12 @@ def read_parameters(folder, vdd):
     load_p = lines(log, "loadp")[0]
     load_m = lines(log, "loadm")[0]
 
-    # output levels from the parameter transient, and the DAC outputs over each window
-    time, outp, outm, rf, gate, vdc1, vdc2 = read_wrdata(
-        os.path.join(folder, "parameters.txt"), ["v(outp)", "v(outm)", "v(rf)", "v(xmix.xcore.grf)"] + DAC_VECTORS)
+    # output levels from the parameter transient
+    time, outp, outm, rf, gate = read_wrdata(os.path.join(folder, "parameters.txt"),
+                                             ["v(outp)", "v(outm)", "v(rf)", "v(xmix.xcore.grf)"])
     output = outp - outm
     levels = {name: (mean(time, outp, *window(state[4])), mean(time, outm, *window(state[4])))
               for name, state in STATES.items()}
-    seen = {name: (mean(time, vdc1, *window(state[4])), mean(time, vdc2, *window(state[4])))
-            for name, state in STATES.items()}
 
     # DP to the differential output at f2 - f1
     transfer = {}
@@ -142,8 +139,6 @@ def read_parameters(folder, vdd):
         rf_currents=rf_currents,
         transfer=transfer,
         switching=switching,
-        phase1_dac={STATES[name][1:3]: seen[name] for name in INJECTED},
-        phase2_dac={STATES[name][2]: seen[name][1] for name in ("phase2_low", "phase2_high")},
     )
     extras = {
         "i_m_shift_pct": 100.0 * (i_m_phase1 / i_m_phase2 - 1.0),

@@ -27,17 +27,6 @@ LEVELS = {
 }
 GAIN = 4.0
 
-# DAC outputs over each state's window, short of their codes' DC levels (V)
-SEEN = {
-    "phase1_low": (0.8717, 0.7962),
-    "phase1_pair2": (0.8719, 0.8551),
-    "phase1_high": (0.9038, 0.7965),
-    "tones": (0.864, 0.796),
-    "switching": (0.864, 0.796),
-    "phase2_low": (0.864, 0.8071),
-    "phase2_high": (0.864, 0.8549),
-}
-
 # DP to output at f2 - f1 in each injected state (ohm), and a settling tail after each step
 TRANSFERS = {"phase1_low": complex(8, -3), "phase1_pair2": complex(5, 1), "phase1_high": complex(-7, 2)}
 TAIL = 2e-3
@@ -112,16 +101,9 @@ def waveform():
     outp[held] += tone(SWITCHING * currents[0].conjugate() * currents[1], F2 - F1, time[held])
     for transfer, current, frequency in zip(IF_TRANSFER, currents, SWITCHING_TONES):
         outp[held] += tone(transfer * current, frequency - LO, time[held])
-
-    # DAC outputs held through each state
-    dac1 = np.zeros_like(time)
-    dac2 = np.zeros_like(time)
-    for name, state in STATES.items():
-        held = index >= int(round(state[0] * NS / STEP))
-        dac1[held], dac2[held] = SEEN[name]
-    rows = [" time v(outp) v(outm) v(rf) v(xmix.xcore.grf) v(xmix.xcore.dp) v(xmix.vdc1) v(xmix.vdc2)"]
-    rows += [f" {t:.12e} {p:.12e} {m:.12e} {r:.12e} {g:.12e} 0.3 {a:.12e} {b:.12e}"
-             for t, p, m, r, g, a, b in zip(time, outp, outm, rf, gate, dac1, dac2)]
+    rows = [" time v(outp) v(outm) v(rf) v(xmix.xcore.grf) v(xmix.xcore.dp)"]
+    rows += [f" {t:.12e} {p:.12e} {m:.12e} {r:.12e} {g:.12e} 0.3"
+             for t, p, m, r, g in zip(time, outp, outm, rf, gate)]
 
     # the replayed copy of M_P starts COPY_LEAD before the tones window, at its own time zero
     origin = STATES["tones"][4][0] * NS - COPY_LEAD * NS
@@ -180,11 +162,6 @@ def test_known_run_gives_known_parameters(run_folder):
     assert parameters.rf_currents == pytest.approx(expected, rel=1e-6)
     assert parameters.switching == pytest.approx(SWITCHING, rel=1e-6)
     assert parameters.thresholds == {}
-    assert parameters.phase1_dac == {(LOW, MID): pytest.approx(SEEN["phase1_low"], abs=1e-9),
-                                     (HIGH, MID): pytest.approx(SEEN["phase1_high"], abs=1e-9),
-                                     (LOW, HIGH): pytest.approx(SEEN["phase1_pair2"], abs=1e-9)}
-    assert parameters.phase2_dac == {LOW: pytest.approx(SEEN["phase2_low"][1], abs=1e-9),
-                                     HIGH: pytest.approx(SEEN["phase2_high"][1], abs=1e-9)}
     assert extras["i_m_shift_pct"] == pytest.approx(10.0, rel=1e-9)
     assert extras["i_m_shift_abs_pct"] == pytest.approx(10.0, rel=1e-9)
     assert extras["load_imbalance_pct"] == pytest.approx(4.0, rel=1e-9)
@@ -234,14 +211,6 @@ def test_incomplete_dac_sweep_fails(run_folder):
 def test_garbled_line_fails(run_folder, old, new):
     edit_log(run_folder, old, new)
     with pytest.raises(SimulationError):
-        read_parameters(str(run_folder), 1.2)
-
-
-@pytest.mark.parametrize("name", ["vdc1", "vdc2"])
-def test_parameter_run_without_dac_output_fails(run_folder, name):
-    path = run_folder / "parameters.txt"
-    path.write_text(path.read_text().replace(f"v(xmix.{name})", "v(xmix.vmid1)", 1))
-    with pytest.raises(MeasurementError, match=name):
         read_parameters(str(run_folder), 1.2)
 
 

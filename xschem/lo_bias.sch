@@ -28,11 +28,3 @@ C {sg13g2_pr/rppd.sym} 200 200 0 0 {name=RBM w=0.5e-6 l=9.3e-6 model=rppd body=V
 C {lab_pin.sym} 200 170 0 0 {name=l7 lab=VBM}
 C {lab_pin.sym} 200 230 0 0 {name=l8 lab=GM}
 T {5 kohm: gate DC settles in about 8 ns with the DAC's own resistance, and loads the LO by under 1%} -60 260 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=CDP model=cap_cmim w=18e-6 l=18e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 400 170 0 0 {name=l9 lab=VBP}
-C {lab_pin.sym} 400 230 0 0 {name=l10 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CDM model=cap_cmim w=18e-6 l=18e-6 spiceprefix=X m=1}
-C {lab_pin.sym} 600 170 0 0 {name=l11 lab=VBM}
-C {lab_pin.sym} 600 230 0 0 {name=l12 lab=VSS}
-T {0.49 pF on each bias feed: the LO that the 5 kohm returns to the DAC otherwise swings its output by 170 mV pp, and the select PMOS rectifies that into a drop of 4 to 6 mV that changes from code to code} 340 260 0 0 0.2 0.2 {}

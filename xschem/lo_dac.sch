@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lo_dac: two-step rppd string on a switch replica, one-hot coarse and fine selects (active low)} -500 -700 0 0 0.4 0.4 {}
+T {lo_dac: two-step rppd string, one-hot coarse and fine selects (active low)} -500 -700 0 0 0.4 0.4 {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=CN[7:0]}
 C {ipin.sym} -600 -570 0 0 {name=p2 lab=FN[7:0]}
 C {opin.sym} -600 -540 0 0 {name=p3 lab=VOUT}
@@ -12,37 +12,25 @@ C {opin.sym} -600 -510 0 0 {name=p4 lab=VMID}
 C {iopin.sym} -600 -480 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -600 -450 0 0 {name=p6 lab=VSS}
 
-T {coarse string, 75 to 165 uA over the corners} -100 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RTOP w=1e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {coarse string, 100 uA} -100 -420 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=RTOP w=1e-6 l=11.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=T8}
-T {2.5 kohm sets 108 uA at typ} 40 -310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RC[7:0] w=4e-6 l=1.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {3.0 kohm sets 100 uA through the string} 40 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RC[7:0] w=4e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -180 0 0 {name=l3 lab=T8,T7,T6,T5,VMID,T3,T2,T1}
 C {lab_pin.sym} 0 -120 0 0 {name=l4 lab=T7,T6,T5,VMID,T3,T2,T1,T0}
-T {105 ohm segments of 8 codes, 1.45 mV a code at typ and 2.0 mV at fast_hot; 4 um wide for matching} 40 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RBOT w=1e-6 l=8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {130 ohm segments of 8 codes, 1.6 mV a code; 4 um wide for matching} 40 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RBOT w=1e-6 l=7.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l5 lab=T0}
 C {lab_pin.sym} 0 30 0 0 {name=l6 lab=NB}
-T {2.1 kohm over the replica puts code 32 near 0.88 V at typ; VMID is the code-32 tap} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -220 0 0 0 {name=MNR l=0.13u w=8.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -200 -30 0 0 {name=l33 lab=T0}
-C {lab_pin.sym} -240 0 0 0 {name=l34 lab=VDD}
-C {lab_pin.sym} -200 30 0 0 {name=l35 lab=NB}
-C {lab_pin.sym} -200 0 0 0 {name=l36 lab=VSS}
-T {8.8 um across RBOT with its gate at VDD, near threshold: off at ss and 1.14 V, 70 to 120 uA at ff, so DP falls at ff and high supply, where the switches near triode, and holds at ss, where M_P needs it} -560 50 0 0 0.2 0.2 {}
+T {2.0 kohm over the replica puts code 32 near 0.82 V at typ; VMID is the code-32 tap} 40 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 150 0 0 {name=MREP l=0.13u w=5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l29 lab=NB}
 C {lab_pin.sym} -40 150 0 0 {name=l30 lab=NB}
-C {lab_pin.sym} 0 180 0 0 {name=l31 lab=NS}
+C {lab_pin.sym} 0 180 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 0 150 0 0 {name=l32 lab=VSS}
-T {switch replica at its current density: the window follows the switches' Vth} 40 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 250 0 0 {name=MBOT l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 0 220 0 0 {name=l37 lab=NS}
-C {lab_pin.sym} -40 250 0 0 {name=l38 lab=NB}
-C {lab_pin.sym} 0 280 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 0 250 0 0 {name=l40 lab=VSS}
-T {8/0.5 um in triode under the replica: NS sits 30 mV up at slow_cold and 60 mV at slow_hot, rising with temperature as M_P's Vdsat does, and the replica's source sits off ground as the switches' sources do} 40 250 0 0 0.2 0.2 {}
+T {switch replica at its current density: the window follows the switches' Vth, so DP moves 100 mV less over the corners} 40 190 0 0 0.2 0.2 {}
 
 T {coarse selects: the fine string spans the chosen segment} 300 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MCL[7:0] l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -91,11 +91,17 @@ window after done), the IIP2 +34.8 dBm and the gain 12.13 dB; at the model's cod
 offset was -0.62 mV and the IIP2 +33.4 dBm, as in the sign-off run. The earlier run on 58528f3,
 with one cycle for each decision, stored the same codes. LO_DC1's direct search kept its last
 bit where the model drops it, because the transistors' offset moved only 0.58 mV from LO_DC1 = 46
-to 47 at this draw, where the model's step is 1.47 mV; this stands on the pending list.
+to 47 at this draw, where the model's step is 1.47 mV. The cause is the LO that the gate bias
+resistors return to the DAC outputs, which the select PMOS rectify into a drop that changes from
+code to code (design notes, lo_dac); it stands on the pending list. This run predates the hold
+of M_P's and M_M's gates in the calibration bench's decks (see Benches), which reads the
+transistor IIP2 about 1 dB lower, and was not repeated on the present tree.
 
 `make crossings` ran the shortest bench of each block at the corner crossings of the plan, on
-the schematic; the design notes hold the table. M_P's drain margin misses its row at ss, 85 C,
-1.14 V with R and C high (27 mV), and stands on the pending list.
+the schematic; the design notes hold the table. On the extracted core M_P's drain margin misses
+its row at ss, 85 C, 1.14 V with R and C high (28.7 mV) and at ff, 85 C, 1.14 V with R and C
+high (44.4 mV), and the gain misses 9 dB at the hot, low-supply crossings (8.50 to 8.84 dB);
+both stand on the pending list.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -122,8 +128,8 @@ corners), `mc` (calibration with five mismatch seeds at each corner), `noise`, `
 | Cell | Kind | Contents |
 |---|---|---|
 | mixer_core | xschem, drawn (`layout/mixer_core.py`) | M_P, M_M (300/0.2 um, 25 fingers) and their 2:25 mirror; 8 pF RF coupling and 10 kohm bias; RF_EN series switch and pull-down; switch quad (24/0.13 um); loads of 39 and 41 rppd units with one cap_cmim unit each and a trim cap for equal time constants |
-| lo_bias | xschem | 0.7 pF LO coupling and 5 kohm gate bias for one switch pair, with 0.49 pF from each bias feed to VSS |
-| lo_dac | xschem | Two-step rppd string: eight coarse segments over a switch replica that stands on a triode NMOS, a near-threshold NMOS across the bottom resistor, a fine string across the chosen segment, one-hot active-low selects (24 PMOS); VMID is the code-32 tap |
+| lo_bias | xschem | 0.7 pF LO coupling and 5 kohm gate bias for one switch pair |
+| lo_dac | xschem | Two-step rppd string: eight coarse segments over a switch replica, a fine string across the chosen segment, one-hot active-low selects (24 PMOS); VMID is the code-32 tap |
 | input_swap | xschem | Four transmission gates and an inverter, then an RC low-pass on each side (7 ns at typ) |
 | comparator | xschem | StrongARM with NMOS inputs and an SR latch; OUT = 1 when INP is above INM |
 | mixer | SPICE | The cells wired together (`spice/mixer.spice`) |
@@ -226,7 +232,17 @@ whole mixer with the LO held (about 30 CPU-seconds). The threshold bench's own r
 shift that the running LO adds to them under 0.5 mV at typ.
 
 The final transient of the calibration bench was checked once at slow_cold with seed 4: a 6 dB
-step of both tones moved IMD2 by 11.3 dB, and reltol 1e-5 moved IIP2 by 0.18 dB.
+step of both tones moved IMD2 by 11.3 dB, and reltol 1e-5 moved IIP2 by 0.18 dB. These checks
+predate the gate hold below and were not repeated.
+
+The LO's start steps DP and DM by some 60 mV, and C_gd lifts the gates of M_P and M_M by about
+1.2 mV, which then return to V(IREF) through the 10 kohm bias resistors into the 8 pF caps with a
+time constant near 100 ns. On silicon the LO runs long before calibration. The calibration
+bench's decks therefore hold each gate to V(IREF) through 5 mS for 20 ns after the LO's start and
+after each code step of the parameter transient, with a current source that draws nothing from
+IREF and is off in every window. With the hold the IIP2 at codes 42 and 42 (typ, extracted core)
+reads within 0.02 dB whether the tones start at 200 or 400 ns, where it drifted by 0.9 dB without
+it (design notes).
 
 The LO is 2.35 GHz from a 50 ohm differential source. Its 0.278 V peak at each source gives
 0.25 V at each switch gate and is set once, in `benches/lo_drive.inc`, which the conversion deck

@@ -103,20 +103,28 @@ measurement codes moved to 36 and 52 so that they bracket the nulls (43 to 48) i
 extrapolating past them. Every code step stays positive (1.73 to 2.30 mV at typ).
 
 **DAC outputs a few mV below their DC levels with the LO running.** Each 5 kohm gate bias
-resistor of lo_bias returns the LO to its DAC output, which had only 10 fF of wiring behind the
-string and swung 135 to 180 mV peak to peak. The selected PMOS rectified this and pulled the
-average 4 to 6 mV below the DC sweep, by an amount that changed from code to code. With the codes
+resistor of lo_bias returns the LO to its DAC output, which has only 10 fF of wiring behind the
+string and swings 135 to 180 mV peak to peak. The selected PMOS rectifies this and pulls the
+average 4 to 6 mV below the DC sweep, by an amount that changes from code to code. With the codes
 held for 200 ns (slow_cold, sample 1, extracted core, LO_DC2 = 45) LO_DC1's average moved 1.18,
 0.48 and 2.46 mV from code 45 to 48, where the DC sweep gives 1.33, 1.35 and 1.74 mV, and the
-offset moved 1.29, 0.58 and 2.76 mV. The same pattern showed in every coarse segment with nominal
+offset moved 1.29, 0.58 and 2.76 mV. The same pattern shows in every coarse segment with nominal
 devices. With LO_DC1 forced to its DC levels the offset moved 1.44 mV from 46 to 47, so the quad
-follows its gate bias smoothly. A level transient that gave the model the LO-running levels was
-tried first and made the search store the logic's codes, but it cost some 6 CPU-minutes in every
-calibration run. Fix: a 0.49 pF cap_cmim from each bias feed of lo_bias to VSS. The ripple at the
-DAC output falls to 11 mV peak to peak and the drop to 0.02 mV. In held-code runs of the final
-design (slow_cold, sample 1, extracted core, LO_DC2 = 40) LO_DC1's offset then moved 1.11, 1.37
-and 1.09 mV from code 38 to 41, where the DC sweep gives 1.08, 1.33 and 1.07 mV. The caps cost
-0.015 dB of gain at fast_hot (conversion bench, LO at the gates 0.247 V instead of 0.249 V).
+follows its gate bias smoothly. Two mends were built and neither is in the design:
+
+1. A level transient of 1320 ns that steps both codes through 0 to 63 with the LO running gave
+   the model the LO-running levels. On the same draw the model's search then stored 47 and 45,
+   as the logic did in `make cal-long`. It cost some 6 CPU-minutes in every calibration run,
+   about 16 minutes of CI on 8 cores, so it was dropped.
+2. A 0.49 pF cap_cmim from each bias feed of lo_bias to VSS cut the ripple at the DAC output to
+   11 mV peak to peak and the drop to 0.02 mV. Held-code runs (slow_cold, sample 1, extracted
+   core, LO_DC2 = 40, with the DAC window of the second drain-margin attempt below) read offset
+   steps of 1.11, 1.37 and 1.09 mV from LO_DC1 = 38 to 41 against DC steps of 1.08, 1.33 and
+   1.07 mV, at 0.015 dB of gain at fast_hot. But the model at codes 32 and 32 (typ, two-tone
+   bench) then read +35.5 dBm where the transistors stayed at +32.3 dBm, 3.3 dB apart against
+   the specification's 3 dB, where the same bench without the caps agreed within 0.01 dB. The
+   caps change the gate networks' impedance at 20 MHz, which the model's two IMD2 products do
+   not carry. The caps were taken out until the model carries that path.
 
 ## comparator and input_swap
 
@@ -272,12 +280,14 @@ moves the IIP2 by several dB, and a seed whose transistors reach a deep null (se
 lies beyond what any of the three forms predicts. The bench keeps attempt 2, and the row stays
 on the pending list with its figure from CI.
 
-**Duty points read before the DAC had settled.** The parameter transient holds each code for
-40 ns before its window. After a 16-code step the DAC output there still lagged its DC level by
-up to 0.58 mV for LO_DC1 and 1.05 mV for LO_DC2 (typ, extracted core, with the bias feed caps),
-so duty slopes placed at the codes' DC levels read 2.6 and 4.8% low. Fix: the transient also
-saves both DAC outputs, and each duty point, like the phase-2 levels from which I_P and kappa
-are taken, sits at the DAC output averaged over its own window. The run costs no more time.
+**Duty points read before the DAC has settled.** The parameter transient holds each code for
+40 ns before its window. After a 16-code step the DAC output there still lags its DC level by
+up to 0.58 mV for LO_DC1 and 1.05 mV for LO_DC2 (typ, extracted core, in a run with the bias
+feed caps described under lo_dac), so duty slopes placed at the codes' DC levels read 2.6 and
+4.8% low. A model that places each point at the DAC output averaged over its own window was
+built and tested. It is right only with the bias feed caps: without them the window's average
+also carries the rectified drop of 4 to 6 mV, while the model evaluates its duty lines at the DC
+levels, which would move its codes by three to four. It is not in the bench.
 
 **A copy of M_P in the parameter transient cost 70% more time points.** The copy's drain follows
 DP's LO ripple through an E source, and the step control then follows the copy's charges: a 270 ns
@@ -396,9 +406,9 @@ clean-clone CI of 13fa97a took 1560 s (spec runs 1325 s, fault reruns 219 s), wi
 of 13fa97a, with three settle cycles for each decision, stored the same codes as the run on
 58528f3 with one cycle (47 and 45 against the model's 46 and 45), so the lag of the code at the
 decision is not the cause. The transistors moved 0.58 mV from 46 to 47 where the DC sweep and the
-model gave 1.35 and 1.47 mV. The cause was the LO rectified at the DAC output (see lo_dac above):
-the calibration bench's final deck gave -0.62 and -0.04 mV at (46, 45) and (47, 45), as cal-long
-did, so both netlists draw the same mismatch. The bias feed caps remove it.
+model gave 1.35 and 1.47 mV. The cause is the LO rectified at the DAC output (see lo_dac above).
+The calibration bench's final deck gave -0.62 and -0.04 mV at (46, 45) and (47, 45), as cal-long
+did, so both netlists draw the same mismatch.
 
 ## Corner crossings
 
@@ -431,24 +441,26 @@ Raising the whole window does not help, because the switches near triode at ff: 
 conversion runs on the extracted core lost 0.43 dB of gain at ff, 85 C, 1.14 V for 17 mV more
 margin. So DP has to rise at ss and stay put at ff. A replica at a higher current density and a
 PMOS in place of RBOT both failed to do this in DC operating points. Two circuits were tried in
-lo_dac, each with the conversion bench on the extracted core:
+lo_dac, each with the conversion bench on the extracted core, and neither is in the design:
 
 1. The replica on an 8/0.5 um NMOS in triode, and a 240/0.13 um NMOS with its gate at VDD in
    series with RBOT. It met the margins (54.2 mV at ss, 85 C, 1.14 V with R and C high) but
    starved the string at slow_cold, where the trim bench read 0.60 mV a code for LO_DC1.
 2. The replica on the same triode NMOS, whose drop rises from 30 mV at slow_cold to 60 mV at
-   slow_hot as M_P's V_DSAT does, and an 8.8/0.13 um NMOS with its gate at VDD across RBOT. It is
-   off at ss and 1.14 V and carries 70 to 120 uA at ff, so the window rises at ss and falls at ff
-   and at high supply. This is the design now.
+   slow_hot as M_P's V_DSAT does, and an 8.8/0.13 um NMOS with its gate at VDD across RBOT, off
+   at ss and 1.14 V and 70 to 120 uA at ff. With the bias feed caps it read 106.7, 87.3, 92.2 and
+   79.3 mV at typ, slow_cold, fast_hot and slow_hot, 62.9 mV at ss, 85 C, 1.14 V with R and C
+   high and 52.6 mV at ff, 85 C, 1.14 V, and 1.05 to 2.07 mV a code on the trim bench. A fresh
+   reading of the change (design review, findings 32 to 34) then showed that the NMOS across
+   RBOT ties the window to the absolute sheet resistance at ff: at ff, 85 C, 1.14 V with R and C
+   high the margin was 36.7 mV against 44.4 mV with the old window, five seeds at ff, 85 C,
+   1.14 V read 44.9 to 53.5 mV, and the step at slow_cold fell to 1.1 mV a code, which eats the
+   calibration's range. Without the caps, the model at codes 32 and 32 (typ) read +34.7 dBm
+   where it had agreed with the transistors before. The change was taken out.
 
-With attempt 2 and the bias feed caps, `signoff sim` of the conversion bench (extracted core,
-codes 32 and 32) read margins of 106.7 mV at typ, 87.3 mV at slow_cold, 92.2 mV at fast_hot,
-79.3 mV at slow_hot, 62.9 mV at ss, 85 C, 1.14 V with R and C high and 52.6 mV at ff, 85 C,
-1.14 V, with gains of 10.80, 12.10, 9.39, 8.58, 9.17 and 8.85 dB. The trim bench read 1.05 to
-2.07 mV a code at typ, slow_cold and fast_hot. The gain at ff, 85 C, 1.14 V was 8.84 dB before
-the change, so the hot, low-supply end still misses 9 dB on the extraction, which is on the
-pending list. The gain of 9.18 dB at ss,
-85 C with R and C low leaves 0.2 dB on the schematic and I_M's shift reads 1.1 to 2.2% there.
+The margin rises with the current injection of the plan (Current injection), where the switches
+carry less current and need less V_GS; a window that tracks M_P's V_DSAT is to be chosen again
+for that core.
 
 ## Noise estimate
 

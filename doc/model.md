@@ -81,25 +81,14 @@ The copies of M_P and M_M sit at the core's gate and drain voltages after the mi
 | DAC outputs against code | V_DC1, V_DC2 | static deck, operating point at each of the 64 codes |
 | Loads | R_LP, R_LM | static deck, AC test current into each output, bias off |
 | I_M in each phase | I_M | static deck (copy of M_M) and the phase-2 output levels |
-| Duty cycle of pair 2 against code | eta_P2 | parameter transient, output levels with RF_EN low at LO_DC2 of 36 and 52, each at the DAC output averaged over its window |
-| Duty cycle of pair 1 against code, I_P, kappa | eta_M1 | parameter transient, output levels with RF_EN high at (36, 32), (52, 32) and (36, 52), each at the DAC outputs averaged over its window |
+| Duty cycle of pair 2 against code | eta_P2 | parameter transient, output levels with RF_EN low at LO_DC2 of 36 and 52 |
+| Duty cycle of pair 1 against code, I_P, kappa | eta_M1 | parameter transient, output levels with RF_EN high at (36, 32), (52, 32) and (36, 52) |
 | Small-signal DP transimpedance | Z_DP | parameter transient, 50 uA at 20 MHz into DP in the same three states, fitted over a settling tail, and a 90 ns transfer deck with the same current at the codes where the model is judged |
 | Conversion gain, tone level | G, A | parameter transient, tones at codes 32 and 32 |
 | M_P's gate tones and second-order coefficient | a1, a2, k2 | the same window: gate voltage, and the drain current of a copy of M_P whose gate and drain replay the core's waveforms |
 | Switches' own product and the RF current at DP | S, i1, i2 | parameter transient, RF port quiet, 300 uA at 2.38 and 2.40 GHz into DP at codes 32 and 32; their product falls on 20 MHz and their IF outputs on 30 and 50 MHz |
 | Load imbalance | (R_LP - R_LM) / R_L | from the loads above |
 | Comparator threshold, each phase, direct and swapped | V_th | comparator ramps inside the whole mixer with the LO held (the threshold bench checks the running LO) |
-
-The DAC outputs against code come from the static deck's DC sweep. With the bias feed caps of
-lo_bias, the average of each output with the LO running stays within 0.02 mV of its DC level.
-The parameter transient, however, holds each code for only 40 ns before its window, and after
-a 16-code step the outputs there still lag their DC levels by up to 0.58 mV for LO_DC1 and
-1.05 mV for LO_DC2 (typ, extracted core). Placed at their codes' DC levels, the duty slopes read
-2.6 and 4.8% low. The transient therefore also saves both DAC outputs, and each point of the
-duty lines, like the phase-2 levels from which I_P and kappa are taken, sits at the DAC output
-averaged over its own window. LO_DC1's output also moves a little between the two states of the
-LO_DC2 step, so pair 1's share of that step is removed with eta_M1's slope before kappa is
-taken. A point without a window level falls back to its code's DC level.
 
 ## Calibration search
 
