@@ -30,22 +30,24 @@ the conversion, calibration and two-tone benches simulate. lo_bias, lo_dac, inpu
 comparator are schematic. "Model" marks a figure of the calibration model, whose parameters
 come from transistor runs of the whole mixer at the same corner and seed. The runs named are:
 
-- CI: `signoff run signoff/mixer.toml`, extracted core, in the clean-clone `.ci/run` of commit 13fa97a;
-- schematic: `signoff sim signoff/mixer.toml calibration conversion --schematic` at the three
-  corners, five seeds each, which CI does not run. Its calibration runs still limited the
+- CI: `signoff run signoff/mixer.toml`, extracted core, in the clean-clone `.ci/run` of commit 8992948,
+  at the four corners typ, slow_cold, fast_hot and slow_hot;
+- schematic: `signoff sim signoff/mixer.toml calibration conversion --schematic` at typ,
+  slow_cold and fast_hot, five seeds each, which CI does not run, before the gate hold and the
+  slow_hot corner. Its calibration runs still limited the
   transient step to 1/64 of the LO period (see the design notes on the step), and its model
   figures come from the earlier model, before the terms of doc/model.md; they were not rerun.
 
 | Row (limit) | Extracted core, CI: worst, where | Schematic: worst, where | Source | Status |
 |---|---|---|---|---|
-| Conversion gain (at least 9 dB) | 9.32 dB, fast_hot (12.11 dB at slow_cold) | 10.58 dB, fast_hot | transistors | met |
-| Offset after calibration (at most 5 mV) | 2.31 mV, fast_hot seed 5 | 2.46 mV, typ seed 1 | transistors at the model's codes | met |
-| IIP2 after calibration (at least +30 dBm) | +32.97 dBm, slow_cold seed 2 | +44.3 dBm, fast_hot seed 4 (earlier model) | model | met |
-| IIP2 after calibration, stretch (at least +40 dBm) | +32.97 dBm, slow_cold seed 2 | +44.3 dBm (earlier model) | model | missed, pending |
-| IIP2 model against transistors at codes 32 and 32 (at most 3 dB) | 0.29 dB (+32.7 against +32.4 dBm) | | model and transistors, typ | met |
-| Own row: IIP2 model against transistors after calibration (at most 3 dB) | 14.1 dB, fast_hot seed 1 (+41.4 against +55.5 dBm); 12 of 15 within 3 dB | | model and transistors | missed, pending |
-| Whole circuit, IIP2 after calibration, typ (at least +30 dBm) | +39.5 dBm | +40.7 dBm | transistors | met |
-| Whole circuit, IIP2 after calibration, every corner and seed (at least +30 dBm) | +33.4 dBm, slow_cold seed 1 | +36.2 dBm, slow_cold seed 1 | transistors | met |
+| Conversion gain (at least 9 dB) | 8.50 dB, slow_hot (9.32 dB at fast_hot, 12.11 dB at slow_cold) | 10.58 dB, fast_hot | transistors | missed at slow_hot, pending |
+| Offset after calibration (at most 5 mV) | 2.30 mV, fast_hot seed 5 | 2.46 mV, typ seed 1 | transistors at the model's codes | met |
+| IIP2 after calibration (at least +30 dBm) | +29.43 dBm, slow_hot seed 1 (+33.29 dBm at slow_cold seed 2) | +44.3 dBm, fast_hot seed 4 (earlier model) | model | missed at slow_hot, pending |
+| IIP2 after calibration, stretch (at least +40 dBm) | +29.43 dBm, slow_hot seed 1 | +44.3 dBm (earlier model) | model | missed, pending |
+| IIP2 model against transistors at codes 32 and 32 (at most 3 dB) | 0.003 dB (+32.27 against +32.27 dBm) | | model and transistors, typ | met |
+| Own row: IIP2 model against transistors after calibration (at most 3 dB) | 15.1 dB, fast_hot seed 1; 10 of 15 within 3 dB (slow_hot not in the row yet) | | model and transistors | missed, pending |
+| Whole circuit, IIP2 after calibration, typ (at least +30 dBm) | +38.55 dBm | +40.7 dBm | transistors | met |
+| Whole circuit, IIP2 after calibration, every corner and seed (at least +30 dBm) | +32.35 dBm, slow_cold seed 1 (+34.53 dBm at slow_hot seed 1) | +36.2 dBm, slow_cold seed 1 | transistors | met |
 | Calibration time (at most 60 us) | 6.34 us | | Icarus, logic bench | met |
 | Baseband bandwidth (at least 40 MHz) | 50.8 MHz, slow_cold | 54.0 MHz, slow_cold | transistors | met |
 | Supply power (at most 9 mW) | 3.03 mW, typ | 3.05 mW, typ | transistors | met |
@@ -54,8 +56,8 @@ come from transistor runs of the whole mixer at the same corner and seed. The ru
 | Logic bench failures, reset unknowns (0, 0) | 0, 0 | | Icarus | met |
 | Setup and hold slack, routed logic (at least 0) | 13.995 ns, 0.125 ns | | OpenROAD flow, slow and fast corners | met |
 | Router and DRC violations (0) | 0 | | OpenROAD flow | met |
-| Own row: V_DS - V_DSAT of M_P and M_M (at least 50 mV) | 56.6 mV, slow_cold | 47.7 mV, slow_cold | transistors | met on the extraction |
-| Own row: gain at the calibrated codes (at least 9 dB) | 9.14 dB, fast_hot seed 3 | 10.37 dB, fast_hot seed 4 | transistors | met |
+| Own row: V_DS - V_DSAT of M_P and M_M (at least 50 mV) | 40.5 mV, slow_hot (56.6 mV at slow_cold) | 47.7 mV, slow_cold | transistors | missed at slow_hot, pending |
+| Own row: gain at the calibrated codes (at least 9 dB) | 9.14 dB, fast_hot seed 3 (slow_hot not in the row yet) | 10.37 dB, fast_hot seed 4 | transistors | met |
 | Own row: I_M shift between phases (at most 1%) | 1.87%, fast_hot seed 1 | 1.87%, fast_hot seed 3 | transistors | missed, pending |
 | Own row: comparator threshold shift with the LO running (at most 0.5 mV) | 0.24 mV, typ | | transistors | met |
 | Own row: offset step per LO_DC1 code, RF_EN high (0.65 to 2.5 mV) | 1.40 mV, slow_cold, to 1.90 mV, fast_hot | | transistors, nominal devices | met |
@@ -118,8 +120,8 @@ make test    # measurement tests, then signoff run on every configuration in sig
 ```
 
 Other targets: `netlist`, `layout` (the drawn core's GDS under build/), `core-extract` (its
-extraction through `signoff extract`), `layout-png`, `corners` (conversion at the three
-corners), `mc` (calibration with five mismatch seeds at each corner), `noise`, `crossings`,
+extraction through `signoff extract`), `layout-png`, `corners` (conversion at the four
+locked corners), `mc` (calibration with five mismatch seeds at each corner), `noise`, `crossings`,
 `imd2-sweep`, `cal-model`, `cal-long`, `flow` (the logic through the OpenROAD flow) and
 `datasheet`. KLayout with the kit's technology runs the layout script.
 
@@ -200,11 +202,13 @@ At the defaults a calibration takes 6.34 us (logic bench).
 
 The CPU times are the wall times of single-threaded runs in the clean-clone CI run on 8 cores,
 which kept every core busy; the threshold bench's are its own CPU count. A whole `signoff run`
-of `signoff/mixer.toml` holds 3 conversion runs, 3 trim runs, 16 calibration runs, one twotone run, the
+of `signoff/mixer.toml` holds 4 conversion runs, 3 trim runs, 21 calibration runs, one twotone run, the
 threshold, logic, flow and noise benches and the reruns of three planted faults, and
-`signoff/core.toml` runs beside it. A clean-clone `.ci/run` of commit 13fa97a with an empty HOME
-took 1560 s (26.0 minutes) on 8 cores, of which the spec runs of `signoff/mixer.toml` took 1325 s
-and its three fault reruns 219 s. The transients use KLU, which cut the calibration runs from 580
+`signoff/core.toml` runs beside it. A clean-clone `.ci/run` of commit 8992948 with an empty HOME
+took 2613 s (43.6 minutes) on 8 cores with nothing else running, of which the spec runs of
+`signoff/mixer.toml` took 2301 s and its three fault reruns 289 s. That is over the 30 minutes
+aimed at and stands on the pending list. The clean-clone run of 13fa97a, with three corners and
+before the gate hold, took 1560 s. The transients use KLU, which cut the calibration runs from 580
 to 830 s to 340 to 440 s on the extracted core (design notes).
 
 `make cal-model` reruns the model on every saved calibration run folder with comparator offsets
@@ -225,7 +229,9 @@ at each corner, the operating conditions, the calibration sequence and its timin
 referred to the available power of the 50 ohm source, and the limitations together with the
 items of `signoff/pending`. The generator stops without writing anything when a run, a figure or
 a file is missing or unreadable. The leaf cells have xschem symbols (`xschem/*.sym`), so they can
-be placed in other schematics.
+be placed in other schematics. The datasheet in the tree was written from the CI run of 13fa97a, with three corners and
+before the gate hold. It was not written again for commit 8992948, because its IMD2 sweep and
+cal-long records were not rerun on this tree.
 
 The comparator's thresholds enter the model's search at every corner and seed, taken inside the
 whole mixer with the LO held (about 30 CPU-seconds). The threshold bench's own row holds the

@@ -435,7 +435,8 @@ DAC string off VDD and sat at 830 mV there, while M_P's V_DSAT is about 150 mV w
 conversion runs at ss and 85 C gave 64 mV at 1.2 V with R and C low, 52 mV at 1.2 V with R and C
 high, 33 mV at 1.14 V with typical passives and 27 mV at 1.14 V with R and C high, so the supply
 costs about 0.4 V/V of margin. The locked slow_cold corner is cold, where V_DSAT is some 35 mV
-lower, so it does not show.
+lower, so it does not show. The gain of 9.18 dB at ss, 85 C with R and C low leaves 0.2 dB on
+the schematic and I_M's shift reads 1.1 to 2.2% there.
 
 Raising the whole window does not help, because the switches near triode at ff: scratch
 conversion runs on the extracted core lost 0.43 dB of gain at ff, 85 C, 1.14 V for 17 mV more
@@ -455,8 +456,9 @@ lo_dac, each with the conversion bench on the extracted core, and neither is in 
    RBOT ties the window to the absolute sheet resistance at ff: at ff, 85 C, 1.14 V with R and C
    high the margin was 36.7 mV against 44.4 mV with the old window, five seeds at ff, 85 C,
    1.14 V read 44.9 to 53.5 mV, and the step at slow_cold fell to 1.1 mV a code, which eats the
-   calibration's range. Without the caps, the model at codes 32 and 32 (typ) read +34.7 dBm
-   where it had agreed with the transistors before. The change was taken out.
+   calibration's range. Without the caps, the two-tone bench at codes 32 and 32 (typ) read
+   +34.7 dBm on the model and +31.0 dBm on the transistors, 3.7 dB apart where the window as it
+   stands agrees within 0.01 dB. The change was taken out.
 
 The margin rises with the current injection of the plan (Current injection), where the switches
 carry less current and need less V_GS; a window that tracks M_P's V_DSAT is to be chosen again
