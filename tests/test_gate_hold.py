@@ -10,11 +10,7 @@ GATES = ("xmix.xcore.grf", "xmix.xcore.gmm")
 
 
 @pytest.fixture
-def decks(tmp_path, monkeypatch):
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = tmp_path / f"{variable.lower()}.spice"
-        path.write_text("* empty\n")
-        monkeypatch.setenv(variable, str(path))
+def decks(bench_env):
     return {"parameters": calibration.parameter_deck(), "transfer": calibration.transfer_deck(42, 40),
             "final": calibration.final_deck(42, 40)}
 

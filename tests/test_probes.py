@@ -37,11 +37,7 @@ def schematic_sizes():
 
 
 @pytest.fixture
-def static_deck(tmp_path, monkeypatch):
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = tmp_path / f"{variable.lower()}.spice"
-        path.write_text("* empty\n")
-        monkeypatch.setenv(variable, str(path))
+def static_deck(bench_env):
     return calibration.static_deck()
 
 

@@ -80,11 +80,7 @@ def test_missing_lo_deck_fails(tmp_path):
         threshold.read_thresholds(tmp_path, "lo")
 
 
-def test_swapped_deck_holds_the_swap_high(tmp_path, monkeypatch):
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = tmp_path / f"{variable}.spice"
-        path.write_text("* empty\n")
-        monkeypatch.setenv(variable, str(path))
+def test_swapped_deck_holds_the_swap_high(bench_env):
     swapped = threshold.ramp_deck(1, True, (32, 32), {1: [1e-6, 2e-6]})
     direct = threshold.ramp_deck(1, True, (32, 32), {0: [1e-6, 2e-6]})
     assert re.search(r"^Vswap swap 0 \{vdd\}$", swapped, re.M)
@@ -193,11 +189,7 @@ def test_ramp_currents_reach_their_targets(swap):
     assert inputs[-1] == pytest.approx(2.2e-3, abs=1e-12)
 
 
-def test_each_recorded_edge_sees_its_own_current(tmp_path, monkeypatch):
-    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = tmp_path / f"{variable}.spice"
-        path.write_text("* empty\n")
-        monkeypatch.setenv(variable, str(path))
+def test_each_recorded_edge_sees_its_own_current(bench_env):
     ramps = {0: [1e-6 * index for index in range(4)], 1: [-1e-6 * index - 10e-6 for index in range(3)]}
     deck = threshold.ramp_deck(0, False, (32, 32), ramps)
     numbers = [float(value) for value in re.search(r"^Iinjp 0 outp pwl\(([^)]*)\)", deck, re.M).group(1).split()]
