@@ -31,7 +31,9 @@ comparator are schematic. "Model" marks a figure of the calibration model, whose
 come from transistor runs of the whole mixer at the same corner and seed. The runs named are:
 
 - CI: `signoff run signoff/mixer.toml`, extracted core, in the clean-clone `.ci/run` of commit 8992948,
-  at the four corners typ, slow_cold, fast_hot and slow_hot;
+  at the four corners typ, slow_cold, fast_hot and slow_hot. A local `signoff run` of commit
+  3342be7, whose circuits and benches are those of 8992948, gave the same figures and is the run
+  behind the datasheet;
 - schematic: `signoff sim signoff/mixer.toml calibration conversion --schematic` at typ,
   slow_cold and fast_hot, five seeds each, which CI does not run, before the gate hold and the
   slow_hot corner. Its calibration runs still limited the
@@ -75,9 +77,9 @@ ngspice (d_cosim, Verilator), its outputs reaching the mixer through sg13g2 stan
 buffers. By default it runs at the worst case of the last sign-off, slow_cold with mismatch
 sample 1 on the extracted core (`CORNER` and `SAMPLE` pick another, `SAMPLE=0` for nominal
 devices), and the model's search runs on the same draw in the same run folder. The run below
-(extracted core, slow_cold, sample 1, tree of commit 13fa97a with the settle count of three
-cycles for each decision, 111 CPU-minutes, 102 of them the d_cosim transient) is recorded and does
-not gate CI.
+(extracted core, slow_cold, sample 1, tree of commit 3342be7 with the gate hold and a settle count
+of three cycles for each decision, 103 CPU-minutes, 94 of them the d_cosim transient) is recorded
+and does not gate CI.
 
 | Search | Transistors, logic in d_cosim (trials) | Model, same draw |
 |---|---|---|
@@ -88,16 +90,14 @@ not gate CI.
 | LO_DC1 swapped | 46 (32 48 40 44 46 47) | 46 |
 | LO_DC1 stored | 47 | 46 |
 
-done rose at 6.58 us. At the stored codes (47, 45) the offset was -0.04 mV (0.02 mV in the
-window after done), the IIP2 +34.8 dBm and the gain 12.13 dB; at the model's codes (46, 45) the
-offset was -0.62 mV and the IIP2 +33.4 dBm, as in the sign-off run. The earlier run on 58528f3,
-with one cycle for each decision, stored the same codes. LO_DC1's direct search kept its last
-bit where the model drops it, because the transistors' offset moved only 0.58 mV from LO_DC1 = 46
-to 47 at this draw, where the model's step is 1.47 mV. The cause is the LO that the gate bias
-resistors return to the DAC outputs, which the select PMOS rectify into a drop that changes from
-code to code (design notes, lo_dac); it stands on the pending list. This run predates the hold
-of M_P's and M_M's gates in the calibration bench's decks (see Benches), which reads the
-transistor IIP2 about 1 dB lower, and was not repeated on the present tree.
+done rose at 6.58 us. At the stored codes (47, 45) the offset was -0.003 mV (0.02 mV in the
+window after done), the IIP2 +33.6 dBm and the gain 12.13 dB; at the model's codes (46, 45) the
+offset was -0.58 mV and the IIP2 +32.35 dBm, as in the sign-off run. The run on 13fa97a, before
+the gate hold, stored the same codes and read the IIP2 1.2 dB higher (+34.8 dBm). LO_DC1's
+direct search kept its last bit where the model drops it, because the transistors' offset moves
+only 0.58 mV from LO_DC1 = 46 to 47 at this draw, where the model's step is 1.47 mV. The cause is
+the LO that the gate bias resistors return to the DAC outputs, which the select PMOS rectify into
+a drop that changes from code to code (design notes, lo_dac); it stands on the pending list.
 
 `make crossings` ran the shortest bench of each block at the corner crossings of the plan, on
 the schematic; the design notes hold the table. On the extracted core M_P's drain margin misses
@@ -207,8 +207,10 @@ threshold, logic, flow and noise benches and the reruns of three planted faults,
 `signoff/core.toml` runs beside it. A clean-clone `.ci/run` of commit 8e4a75d with an empty HOME
 took 1904 s (31.7 minutes) on 8 cores with nothing else running, of which the spec runs of
 `signoff/mixer.toml` took 1652 s and its three fault reruns 236 s, with the same figures as the
-run of 8992948 that the results table names. That is over the 30 minutes aimed at and stands on
-the pending list. The clean-clone run of 13fa97a, with three corners and
+run of 8992948 that the results table names. The CI of the landing of 3342be7, the same benches,
+took 1759 s. The 22 calibration and two-tone runs take nearly 90% of the CPU time of the spec
+runs, so CI stands close to the 30 minutes aimed at, and the row stays on the pending list.
+The clean-clone run of 13fa97a, with three corners and
 before the gate hold, took 1560 s. The transients use KLU, which cut the calibration runs from 580
 to 830 s to 340 to 440 s on the extracted core (design notes).
 
@@ -216,11 +218,13 @@ to 830 s to 340 to 440 s on the extracted core (design notes).
 from -10 to +10 mV and writes build/cal_model/records.csv. `make imd2-sweep` (CORNER and SAMPLES
 pick the run) writes the IMD2 phasor and the offset against LO_DC1 at two LO_DC2 codes, with the
 model's offset, IMD2 and IIP2 beside each point, and `make crossings` runs the corner crossings;
-neither runs in CI. `make cal-model` on the runs of the CI of commit 13fa97a (16 run folders,
-comparator offsets from -10 to +10 mV, Z_DP measured at the codes of each run's own search and the
-plane elsewhere, so at 90 of the 144 records) gave a worst offset of 2.07 mV (fast_hot seed 2,
-0 mV) and a worst model IIP2 after calibration of +31.9 dBm (slow_cold seed 3 with a -10 mV
-comparator offset, where Z_DP is the plane's).
+neither runs in CI. `make cal-model` on the runs of a local `signoff run signoff/mixer.toml` of
+commit 3342be7, whose figures equal those of the clean-clone CI of 8e4a75d (21 run folders at the
+four corners, comparator offsets from -10 to +10 mV, Z_DP measured at the codes of each run's own
+search and the plane elsewhere, so at 120 of the 189 records), gave a worst offset of 2.06 mV
+(fast_hot seed 2, 0 mV) and a worst model IIP2 after calibration of +29.4 dBm (slow_hot seed 1,
+-10 mV, where Z_DP is measured). The worst model IIP2 was +38.9 dBm at fast_hot, +34.6 dBm at typ
+and +32.3 dBm at slow_cold.
 
 `make datasheet` writes `doc/datasheet.md` and its plots in `doc/img` from the last `signoff run
 signoff/mixer.toml` in `build/signoff/mixer`, together with the IMD2 sweep of `make imd2-sweep`.
@@ -230,9 +234,9 @@ at each corner, the operating conditions, the calibration sequence and its timin
 referred to the available power of the 50 ohm source, and the limitations together with the
 items of `signoff/pending`. The generator stops without writing anything when a run, a figure or
 a file is missing or unreadable. The leaf cells have xschem symbols (`xschem/*.sym`), so they can
-be placed in other schematics. The datasheet in the tree was written from the CI run of 13fa97a, with three corners and
-before the gate hold. It was not written again for commit 8992948, because its IMD2 sweep and
-cal-long records were not rerun on this tree.
+be placed in other schematics. The datasheet in the tree was written from the local `signoff run` of commit 3342be7
+named under Results, with `make imd2-sweep` at typ and the `make cal-long` record above, both
+on the same tree.
 
 The comparator's thresholds enter the model's search at every corner and seed, taken inside the
 whole mixer with the LO held (about 30 CPU-seconds). The threshold bench's own row holds the

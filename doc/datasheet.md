@@ -26,32 +26,32 @@ phrase is left out here and the Source column names the netlist instead.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| Conversion voltage gain, RF port to differential baseband, extracted core | at least 9 dB | 9.317 dB | fast_hot | transistors, extracted core | met |
-| Differential output offset after calibration, transistors at the model's codes, 5% load imbalance and mismatch | at most 5 mV | 2.3106 mV | fast_hot seed 5 | transistors, extracted core | met |
-| IIP2 after calibration, model, 5% load imbalance and mismatch | at least 30 dBm | 32.97 dBm | slow_cold seed 2 | model, extracted core | met |
-| IIP2 of the model against the extracted transistors at the mid codes, before calibration | at most 3 dB | 0.2927 dB | typ | model and transistors, extracted core | met |
+| Conversion voltage gain, RF port to differential baseband, extracted core | at least 9 dB | 8.5048 dB | slow_hot | transistors, extracted core | missed, pending |
+| Differential output offset after calibration, transistors at the model's codes, 5% load imbalance and mismatch | at most 5 mV | 2.3034 mV | fast_hot seed 5 | transistors, extracted core | met |
+| IIP2 after calibration, model, 5% load imbalance and mismatch | at least 30 dBm | 29.429 dBm | slow_hot seed 1 | model, extracted core | missed, pending |
+| IIP2 of the model against the extracted transistors at the mid codes, before calibration | at most 3 dB | 0.0029347 dB | typ | model and transistors, extracted core | met |
 | Calibration done after enable, 20 MHz clock, logic bench | at most 60 us | 6.337 us | typ | RTL in Icarus | met |
 | Baseband -3 dB bandwidth, transistors | at least 40 MHz | 50.842 MHz | slow_cold | transistors, extracted core | met |
 | Supply power while active, transistors | at most 9 mW | 3.0335 mW | typ | transistors, extracted core | met |
 | Load imbalance (R_LP - R_LM) / R_L as drawn, the condition of the offset and IIP2 rows | at least 4.9, at most 5.1 % | 4.9998 % | typ | transistors, extracted core | met |
-| IIP2 after calibration, model, 5% load imbalance and mismatch (stretch) | at least 40 dBm | 32.97 dBm | slow_cold seed 2 | model, extracted core | missed (stretch) |
+| IIP2 after calibration, model, 5% load imbalance and mismatch (stretch) | at least 40 dBm | 29.429 dBm | slow_hot seed 1 | model, extracted core | missed (stretch) |
 | DSB noise figure at a 1 MHz output, estimate from .noise with the quad held in one state (stretch) | at most 12 dB | not measured |  | not measured | not measured (stretch) |
-| Whole circuit on transistors at the model's codes, nominal devices: IIP2 after calibration | at least 30 dBm | 39.46 dBm | typ | transistors, extracted core | met |
-| Whole circuit on transistors at the model's codes, every corner with mismatch: IIP2 after calibration | at least 30 dBm | 33.4 dBm | slow_cold seed 1 | transistors, extracted core | met |
+| Whole circuit on transistors at the model's codes, nominal devices: IIP2 after calibration | at least 30 dBm | 38.549 dBm | typ | transistors, extracted core | met |
+| Whole circuit on transistors at the model's codes, every corner with mismatch: IIP2 after calibration | at least 30 dBm | 32.352 dBm | slow_cold seed 1 | transistors, extracted core | met |
 | Self-checking logic bench around the model: failed checks | at most 0 | 0 | typ | RTL in Icarus | met |
 | Outputs unknown after reset, Icarus | at most 0 | 0 | typ | RTL in Icarus | met |
 | Worst setup slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 13.995 ns | typ | routed logic, OpenROAD flow | met |
 | Worst hold slack of the routed logic, slow and fast corners, 5% derate | at least 0 ns | 0.125 ns | typ | routed logic, OpenROAD flow | met |
 | Router and DRC violations of the routed logic | at most 0 | 0 | typ | routed logic, OpenROAD flow | met |
-| Least V_DS - V_DSAT of M_P and M_M over the conversion window (project row) | at least 50 mV | 56.647 mV | slow_cold | transistors, extracted core | met |
-| Conversion gain of the whole mixer at the calibrated codes, two-tone run (project row) | at least 9 dB | 9.143 dB | fast_hot seed 3 | transistors, extracted core | met |
+| Least V_DS - V_DSAT of M_P and M_M over the conversion window (project row) | at least 50 mV | 40.46 mV | slow_hot | transistors, extracted core | missed, pending |
+| Conversion gain of the whole mixer at the calibrated codes, two-tone run (project row) | at least 9 dB | 9.1427 dB | fast_hot seed 3 | transistors, extracted core | met |
 | Offset step per LO_DC1 code with RF_EN high, signed, positive when a higher code raises V(OUTP) - V(OUTM) (project row) | at least 0.65, at most 2.5 mV | 1.9005 mV | fast_hot | transistors, extracted core | met |
 | Offset step per LO_DC2 code with RF_EN low, signed, positive when a higher code raises V(OUTP) - V(OUTM) (project row) | at least 0.65, at most 2.5 mV | 2.1009 mV | fast_hot | transistors, extracted core | met |
-| IIP2 of the model against the transistors after calibration, at the model's codes, magnitude of the difference (project row) | at most 3 dB | 14.132 dB | fast_hot seed 1 | transistors, extracted core | missed, pending |
+| IIP2 of the model against the transistors after calibration, at the model's codes, magnitude of the difference (project row) | at most 3 dB | 15.091 dB | fast_hot seed 1 | transistors, extracted core | missed, pending |
 | Change of I_M between RF_EN high and low, magnitude (project row) | at most 1 % | 1.8732 % | fast_hot seed 1 | transistors, extracted core | missed, pending |
 | Shift of the comparator's decision threshold inside the mixer when the LO runs, worst of both phases, direct and swapped (project row) | at most 0.5 mV | 0.23924 mV | typ | transistors, extracted core | met |
 
-![Conversion gain against IF at the three corners](img/conversion_gain.png)
+![Conversion gain against IF at the locked corners](img/conversion_gain.png)
 
 *Conversion gain from the RF pin to the differential output at codes 32 and 32, transistors on the
 extracted core, conversion runs of `signoff run signoff/mixer.toml`. The 15 tones are 3.16 mV each at the source.*
@@ -60,7 +60,7 @@ extracted core, conversion runs of `signoff run signoff/mixer.toml`. The 15 tone
 
 The specification refers IIP2 to the power at the RF pin in 50 ohm, a^2 / (2 x 50 ohm) with a the tone's
 amplitude at the pin. Every calibration and twotone run prints that power as `tone_in_dbm`, which read
--26.88 to -26.67 dBm in this run. The available power of the 50 ohm source,
+-26.88 to -26.63 dBm in this run. The available power of the 50 ohm source,
 V_s^2 / (8 x 50 ohm), is -31.02 dBm for the 17.78 mV tone (V_s) of the benches.
 The output products do not depend on how the input power is counted, so the intercept moves by the
 difference of the two input powers, run by run:
@@ -73,10 +73,10 @@ figures referred to the source read 4.1 to 4.4 dB lower.
 
 | Figure | Source | At the RF pin: worst, where | At the source's available power: worst, where |
 |---|---|---|---|
-| IIP2 after calibration | model | +33.0 dBm, slow_cold seed 2 | +28.8 dBm, slow_cold seed 2 |
-| IIP2 after calibration | transistors | +33.4 dBm, slow_cold seed 1 | +29.3 dBm, slow_cold seed 1 |
-| IIP2 at codes 32 and 32 | model | +32.7 dBm, typ | +28.4 dBm, typ |
-| IIP2 at codes 32 and 32 | transistors | +32.4 dBm, typ | +28.1 dBm, typ |
+| IIP2 after calibration | model | +29.4 dBm, slow_hot seed 1 | +25.0 dBm, slow_hot seed 1 |
+| IIP2 after calibration | transistors | +32.4 dBm, slow_cold seed 1 | +28.2 dBm, slow_cold seed 1 |
+| IIP2 at codes 32 and 32 | model | +32.3 dBm, typ | +28.0 dBm, typ |
+| IIP2 at codes 32 and 32 | transistors | +32.3 dBm, typ | +28.0 dBm, typ |
 
 ## Pins
 
@@ -111,6 +111,7 @@ strings.
 | typ | tt | typ | 1.20 V | 27 C | 2.53 mA | 3.03 mW |
 | slow_cold | ss | wcs | 1.14 V | -20 C | 2.21 mA | 2.52 mW |
 | fast_hot | ff | bcs | 1.26 V | 85 C | 2.93 mA | 3.70 mW |
+| slow_hot | ss | bcs | 1.14 V | 85 C | 2.39 mA | 2.72 mW |
 
 ## Operating conditions
 
@@ -173,6 +174,11 @@ codes.
 | fast_hot seed 3 | 42 | 41 | 42 | 40 | 40 | 40 |
 | fast_hot seed 4 | 39 | 40 | 40 | 40 | 41 | 41 |
 | fast_hot seed 5 | 40 | 42 | 41 | 40 | 42 | 41 |
+| slow_hot seed 1 | 44 | 45 | 45 | 45 | 46 | 46 |
+| slow_hot seed 2 | 41 | 43 | 42 | 43 | 45 | 44 |
+| slow_hot seed 3 | 47 | 46 | 47 | 46 | 45 | 46 |
+| slow_hot seed 4 | 43 | 45 | 44 | 45 | 46 | 46 |
+| slow_hot seed 5 | 45 | 47 | 46 | 45 | 47 | 46 |
 
 The next plot holds the whole mixer at fixed codes and steps LO_DC1 at two LO_DC2 codes (`make
 imd2-sweep`, typ, nominal devices, extracted core). The dashed lines are the model's prediction at the same codes.
@@ -194,7 +200,7 @@ imd2-sweep`, typ, nominal devices, extracted core). The dashed lines are the mod
 | LO_DC1 swapped | 46 | 32 48 40 44 46 47 | 46 |
 | LO_DC1 stored | 47 |  | 46 |
 
-done rose 6.58 us after the start of the transient. At the stored codes the offset after done was 0.02 mV, the IIP2 +34.8 dBm and the gain 12.13 dB. At the model's codes the IIP2 was +33.4 dBm. The run took 111 CPU-minutes.
+done rose 6.58 us after the start of the transient. At the stored codes the offset after done was 0.02 mV, the IIP2 +33.6 dBm and the gain 12.13 dB. At the model's codes the IIP2 was +32.4 dBm. The run took 103 CPU-minutes.
 
 ## Layout
 
@@ -217,11 +223,17 @@ The open items below are copied from `signoff/pending`, with the best figures re
 
 | Item | State |
 |---|---|
+| `mixer:spec:gain` | 8.50 dB at slow_hot (limit 9 dB), the corner that the lock added; 12.1 dB at slow_cold, 10.9 dB at typ and 9.32 dB at fast_hot are met (signoff sim conversion --corner slow_hot on f673279, extracted core, codes 32 and 32): the core puts all of M_P's current through the loads, so the drop at 1.14 V caps I R_L; current injection at the gm stage's drains is the mend, not built yet |
+| `mixer:spec:iip2_cal` | model +29.43 dBm at slow_hot seed 1 (limit +30 dBm), seeds 2 to 5 at +30.2 to +32.0 dBm; the transistors read +34.5 to +43.0 dBm at the same codes and seeds, so the model reads 5 to 11 dB under them there (signoff sim calibration --corner slow_hot --samples 5 on the tree with the gate hold, extracted core); the lock added slow_hot, where the gain is 8.3 to 8.5 dB |
+| `mixer:spec:vds_margin` | M_P's V_DS - V_DSAT is 40.5 mV at slow_hot (project row, at least 50 mV; signoff sim conversion --corner slow_hot on f673279, extracted core): the DAC window follows the supply, not M_P's V_DSAT; see crossing-vds-margin for the attempts |
+| `mixer:faults:rf_coupling_cap_small` | the fault reruns the gain row at every corner, and the gain row already misses at slow_hot without the fault (8.50 dB), so signoff cannot count the catch; the patched run still reads under 9 dB at the other corners; it stands until the gain at slow_hot is mended |
 | `mixer:spec:i_m_shift` | 1.41 to 1.87% over the corners and seeds on the extracted core (limit 1%), 1.1 to 2.2% at the crossings on the schematic: with RF_EN low the outputs rise by 0.3 V and I_M follows them; three attempts recorded in the design notes (current injection 0.8 to 1.1% at the cost of IIP2, narrower switches 1.7%, a longer M_M 1.8%) |
-| `iip2-floor-extracted` | the calibrated IIP2 on the transistors clears +36 dBm at every corner and seed on the schematic (worst +36.2 dBm) but not on the extracted core (worst +33.4 dBm, slow_cold seed 1); the specification's +30 dBm holds on both |
-| `crossing-vds-margin` | M_P's V_DS - V_DSAT is 27 mV at ss, 85 C, 1.14 V with R and C high (project row, at least 50 mV; make crossings, schematic): the DAC window follows the supply, not M_P's V_DSAT; not mended yet |
-| `iip2-cal-stretch` | stretch, model: +32.97 dBm at slow_cold seed 2 (limit +40 dBm), 13 of 15 corners and seeds under it, CI of 13fa97a, extracted core; the model follows the transistors, whose worst is +33.4 dBm (slow_cold seed 1) |
+| `mixer:spec:iip2_model_cal` | the model against the transistors after calibration: 10 of 15 corners and seeds within 3 dB, worst 15.1 dB at fast_hot seed 1, then 4.1, 3.2, 3.1 and 3.0 dB (fast_hot seed 5, slow_cold seed 1, fast_hot seeds 3 and 2), CI of 8992948, extracted core, with the gate hold; the row does not hold slow_hot yet, where signoff sim gave 5.1 to 11.0 dB; three attempts recorded in the design notes: Z_DP as a plane through three points (worst 14.2 dB, 10 of 15 within 3 dB, CI of 01771e4), Z_DP measured at the model's codes (the form the bench keeps, figures above) and every IMD2 parameter taken at the model's codes (3.6 to 8.2 dB on the five fast_hot seeds, scratch runs); the two IMD2 products are each about 50 uV at the calibrated codes and cancel to 3 to 30 uV, so a 10% error in either moves the IIP2 by several dB |
+| `iip2-floor-extracted` | the calibrated IIP2 on the transistors clears +36 dBm at every corner and seed on the schematic (worst +36.2 dBm, before the gate hold) but not on the extracted core (worst +32.35 dBm, slow_cold seed 1, CI of 8992948 with the gate hold, which reads about 1 dB lower than before); the specification's +30 dBm holds on both |
+| `crossing-vds-margin` | M_P's V_DS - V_DSAT on the extracted core at codes 32 and 32 (project row, at least 50 mV): 28.7 mV at ss, 85 C, 1.14 V with R and C high and 44.4 mV at ff, 85 C, 1.14 V with R and C high (signoff sim of benches/crossings.toml conversion); two lo_dac circuits were tried (design notes, corner crossings): a series NMOS under the string starved it at slow_cold (0.60 mV a code), and a replica on a triode NMOS with a near-threshold NMOS across RBOT met 50 mV at the locked corners but read 36.7 mV at ff, 85 C, 1.14 V with R and C high and put the model's IIP2 at codes 32 and 32 3.7 dB from the transistors' (design review, findings 32 to 34); the current injection of the plan is the next mend |
+| `crossing-gain` | the gain misses 9 dB at the hot, low-supply crossings on the extracted core, as at the locked slow_hot: 8.84 dB at ff, 85 C, 1.14 V and 8.50 dB there with R and C high, 8.62 dB at tt, 85 C, 1.14 V with R and C low, 8.77 dB at ss, 85 C, 1.2 V with R and C low (signoff sim conversion, codes 32 and 32, f673279's circuit); the schematic read 9.18 dB and more there; current injection at the gm stage's drains is the mend, not built yet |
+| `model-offset-step` | at slow_cold sample 1 the transistors' offset moved 0.58 mV from LO_DC1 = 46 to 47 where the model's step is 1.47 mV (make cal-long on 13fa97a, and again on 3342be7 with the gate hold: -0.58 mV at the model's 46 and 45, -0.003 mV at the logic's 47 and 45), so the logic stored LO_DC1 = 47 and the model 46; cause found: the LO that the 5 kohm gate bias resistor returns to the DAC output (135 to 180 mV peak to peak) is rectified in the select PMOS, 4 to 6 mV below the DC level and changing from code to code (steps of 0.03 to 3.15 mV); three attempts recorded in the design notes: a settle count of three cycles (same codes), the model fed from a 1320 ns level run with the LO running (the model then stored 47 and 45, at 6 CPU-minutes more in every calibration run), and 0.49 pF bias feed caps (steps of 1.09 to 1.37 mV, but the model's IIP2 at codes 32 and 32 moved 3.3 dB from the transistors'); the mend needs the model to carry the gate networks at 20 MHz |
+| `model-dac-lag` | the parameter transient reads each duty point 40 ns after its code step, while the DAC outputs still settle (time constant near 15 ns), so the model's duty slopes read 1.9 and 4.3% low at slow_cold seed 1 and its LO_DC2 lands one code from where a fully settled run puts it (45 against 44, model 3.20 against 2.84 dB from the transistors; signoff sim calibration, extracted core); the other seeds at slow_cold and fast_hot and the two-tone at typ keep their codes; three attempts recorded in the design notes: the window's average of the DAC output (carries the rectified drop), windows 80 ns after each step (27% more parameter transient, which CI time cannot hold) and the lag fitted in each window (no code or IIP2 changed) |
+| `iip2-cal-stretch` | stretch, model: +29.43 dBm at slow_hot seed 1 (limit +40 dBm), 18 of 20 corners and seeds under it, CI of 8992948, extracted core; the transistors' worst is +32.35 dBm (slow_cold seed 1) |
 | `nf-dsb-stretch` | stretch: the DSB noise-figure estimate groups the noise by the schematic's device names, so it runs on the schematic only (make noise): 12.9 dB at typ, 12.3 dB at slow_cold and 13.7 dB at fast_hot (limit 12 dB), mostly the gate networks' noise through the duty cycle; the stretch row reads not measured on the extracted core |
-| `mixer:spec:iip2_model_cal` | the model against the transistors after calibration: 12 of 15 corners and seeds within 3 dB, worst 14.1 dB at fast_hot seed 1 (model +41.4 against +55.5 dBm on the transistors), then 4.0 and 3.1 dB (fast_hot seeds 5 and 3), CI of 13fa97a, extracted core; three attempts recorded in the design notes: Z_DP as a plane through three points (worst 14.2 dB, 10 of 15 within 3 dB, CI of 01771e4), Z_DP measured at the model's codes (the form the bench keeps, figures above) and every IMD2 parameter taken at the model's codes (3.6 to 8.2 dB on the five fast_hot seeds, scratch runs); the two IMD2 products are each about 50 uV at the calibrated codes and cancel to 3 to 30 uV, so a 10% error in either moves the IIP2 by several dB |
-| `imd2-settling` | the transistor IMD2 at the calibrated codes drifts with the time since the LO started (20.5, 24.5 and 26.1 uV with the tones at 100, 200 and 300 ns, typ, extracted core), so the transistor IIP2 figures carry up to about 0.6 dB of settling; cause as far as found: the LO's start moves DP and DM, and the gates of M_P and M_M (GRF, GMM) fall by 1.1 mV and recover through RB and RBM into the 8 pF caps with a time constant near 100 ns, while the offset has settled by 60 ns (design notes); on silicon the LO runs before calibration, so the settled figure counts; not mended: a later tone start in the final and parameter transients, or initial conditions on GRF and GMM, is not built |
-| `model-offset-step` | at slow_cold sample 1 on the extracted core the model's offset moves 1.47 mV per LO_DC1 code where the transistors move 0.58 mV (make cal-long), so the logic stored LO_DC1 = 47 where the model's search gives 46; a likely cause is that the phase-1 output levels are read 40 ns after each code step while a slower bias still settles (at typ seed 1 the level of the state at codes 36 and 52 still moved by about 1.5 mV between 30 ns and its window); not mended yet |
+| `ci-time` | the clean-clone .ci/run of 8e4a75d took 1904 s (31.7 minutes) on 8 cores with nothing else running, spec runs 1652 s and fault reruns 236 s, against the 30 minutes aimed at; the CI of the landing of 3342be7, the same benches, took 1759 s; the 22 calibration and two-tone runs take some 500 s each, nearly 90% of the CPU time of the spec runs, and the fault reruns add the longest conversion run (190 s); windows later after each code step were not taken for this reason (model-dac-lag) |

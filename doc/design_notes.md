@@ -281,13 +281,32 @@ lies beyond what any of the three forms predicts. The bench keeps attempt 2, and
 on the pending list with its figure from CI.
 
 **Duty points read before the DAC has settled.** The parameter transient holds each code for
-40 ns before its window. After a 16-code step the DAC output there still lags its DC level by
-up to 0.58 mV for LO_DC1 and 1.05 mV for LO_DC2 (typ, extracted core, in a run with the bias
-feed caps described under lo_dac), so duty slopes placed at the codes' DC levels read 2.6 and
-4.8% low. A model that places each point at the DAC output averaged over its own window was
-built and tested. It is right only with the bias feed caps: without them the window's average
-also carries the rectified drop of 4 to 6 mV, while the model evaluates its duty lines at the DC
-levels, which would move its codes by three to four. It is not in the bench.
+40 ns before its window, and the DAC outputs settle with a time constant near 15 ns, so the duty
+slopes placed at the codes' DC levels read low. Three attempts, each a `signoff sim` of the
+calibration bench on the extracted core:
+
+1. The duty points placed at the DAC output averaged over each window. In a run with the bias
+   feed caps described under lo_dac the lag after a 16-code step was up to 0.58 mV for LO_DC1 and
+   1.05 mV for LO_DC2 (typ), and the slopes rose by 2.6 and 4.8%. Without the caps the window's
+   average also carries the rectified drop of 4 to 6 mV, which moves the model's codes by three to
+   four, so this was not kept.
+2. Every window that follows a code step placed 80 ns after it instead of 40 ns (855 ns in all
+   instead of 675 ns). At slow_cold seed 1 the slopes rose from 0.1312 to 0.1337% and from 0.1227
+   to 0.1282% a code, the model's LO_DC2 moved from 45 to 44, and the transistors at (46, 44) read
+   +33.12 dBm against +32.35 dBm at (46, 45), with the model 2.84 dB away instead of 3.20 dB.
+   Seed 2 at slow_cold, the five fast_hot seeds and the two-tone at typ kept their codes and
+   figures. The parameter transient costs 27% more, about 74 CPU-seconds in each of the 22
+   parameter transients of CI, which the 30 minutes of CI cannot hold, so it was not kept.
+3. The lag fitted in each window at no cost in simulated time. The deck saved both DAC outputs,
+   which were averaged over whole LO periods and fitted with a settled level and one exponential
+   from 20 ns after the code step, and each duty point moved by the window's mean less the settled
+   level. At slow_cold seed 1 the fitted lags were -0.41 and -0.60 mV for LO_DC2 and -0.33 mV for
+   LO_DC1, and the slopes rose to 0.1335 and 0.1268% a code, 90 and 75% of attempt 2's rise. No
+   code and no IIP2 changed at slow_cold seeds 1 and 2, at the five fast_hot seeds or in the
+   two-tone at typ, so the fit, with its own failure cases, was not kept.
+
+The lag thus costs the model at most one code of LO_DC2 (slow_cold seed 1) and 0.4 dB of its
+agreement there. It stays on the pending list.
 
 **A copy of M_P in the parameter transient cost 70% more time points.** The copy's drain follows
 DP's LO ripple through an E source, and the step control then follows the copy's charges: a 270 ns
@@ -409,6 +428,9 @@ decision is not the cause. The transistors moved 0.58 mV from 46 to 47 where the
 model gave 1.35 and 1.47 mV. The cause is the LO rectified at the DAC output (see lo_dac above).
 The calibration bench's final deck gave -0.62 and -0.04 mV at (46, 45) and (47, 45), as cal-long
 did, so both netlists draw the same mismatch.
+`make cal-long` on 3342be7, with the gate hold, stored the same codes again in 103 CPU-minutes,
+with -0.58 and -0.003 mV at (46, 45) and (47, 45) and the IIP2 at +32.35 and +33.6 dBm, 1.2 dB
+under the run on 13fa97a, as the gate hold moved the sign-off's transistor figures.
 
 ## Corner crossings
 
