@@ -233,7 +233,6 @@ The open items below are copied from `signoff/pending`, with the best figures re
 | `crossing-vds-margin` | M_P's V_DS - V_DSAT on the extracted core at codes 32 and 32 (project row, at least 50 mV): 28.7 mV at ss, 85 C, 1.14 V with R and C high and 44.4 mV at ff, 85 C, 1.14 V with R and C high (signoff sim of benches/crossings.toml conversion); two lo_dac circuits were tried (design notes, corner crossings): a series NMOS under the string starved it at slow_cold (0.60 mV a code), and a replica on a triode NMOS with a near-threshold NMOS across RBOT met 50 mV at the locked corners but read 36.7 mV at ff, 85 C, 1.14 V with R and C high and put the model's IIP2 at codes 32 and 32 3.7 dB from the transistors' (design review, findings 32 to 34); the current injection of the plan is the next mend |
 | `crossing-gain` | the gain misses 9 dB at the hot, low-supply crossings on the extracted core, as at the locked slow_hot: 8.84 dB at ff, 85 C, 1.14 V and 8.50 dB there with R and C high, 8.62 dB at tt, 85 C, 1.14 V with R and C low, 8.77 dB at ss, 85 C, 1.2 V with R and C low (signoff sim conversion, codes 32 and 32, f673279's circuit); the schematic read 9.18 dB and more there; current injection at the gm stage's drains is the mend, not built yet |
 | `model-offset-step` | at slow_cold sample 1 the transistors' offset moved 0.58 mV from LO_DC1 = 46 to 47 where the model's step is 1.47 mV (make cal-long on 13fa97a, and again on 3342be7 with the gate hold: -0.58 mV at the model's 46 and 45, -0.003 mV at the logic's 47 and 45), so the logic stored LO_DC1 = 47 and the model 46; cause found: the LO that the 5 kohm gate bias resistor returns to the DAC output (135 to 180 mV peak to peak) is rectified in the select PMOS, 4 to 6 mV below the DC level and changing from code to code (steps of 0.03 to 3.15 mV); three attempts recorded in the design notes: a settle count of three cycles (same codes), the model fed from a 1320 ns level run with the LO running (the model then stored 47 and 45, at 6 CPU-minutes more in every calibration run), and 0.49 pF bias feed caps (steps of 1.09 to 1.37 mV, but the model's IIP2 at codes 32 and 32 moved 3.3 dB from the transistors'); the mend needs the model to carry the gate networks at 20 MHz |
-| `model-dac-lag` | the parameter transient reads each duty point 40 ns after its code step, while the DAC outputs still settle (time constant near 15 ns), so the model's duty slopes read 1.9 and 4.3% low at slow_cold seed 1 and its LO_DC2 lands one code from where a fully settled run puts it (45 against 44, model 3.20 against 2.84 dB from the transistors; signoff sim calibration, extracted core); the other seeds at slow_cold and fast_hot and the two-tone at typ keep their codes; three attempts recorded in the design notes: the window's average of the DAC output (carries the rectified drop), windows 80 ns after each step (27% more parameter transient, which CI time cannot hold) and the lag fitted in each window (no code or IIP2 changed) |
+| `model-dac-lag` | the parameter transient reads each duty point 40 ns after its code step, while the DAC outputs still settle (time constant near 15 ns), so the model's duty slopes read 1.9 and 4.3% low at slow_cold seed 1 and its LO_DC2 lands one code from where a fully settled run puts it (45 against 44, model 3.20 against 2.84 dB from the transistors; signoff sim calibration, extracted core); the other seeds at slow_cold and fast_hot and the two-tone at typ keep their codes; three attempts recorded in the design notes: the window's average of the DAC output (carries the rectified drop), windows 80 ns after each step (27% more parameter transient, about 200 s more CI, which would take its slower runs of up to 1904 s past 30 minutes) and the lag fitted in each window (no code or IIP2 changed) |
 | `iip2-cal-stretch` | stretch, model: +29.43 dBm at slow_hot seed 1 (limit +40 dBm), 18 of 20 corners and seeds under it, CI of 8992948, extracted core; the transistors' worst is +32.35 dBm (slow_cold seed 1) |
 | `nf-dsb-stretch` | stretch: the DSB noise-figure estimate groups the noise by the schematic's device names, so it runs on the schematic only (make noise): 12.9 dB at typ, 12.3 dB at slow_cold and 13.7 dB at fast_hot (limit 12 dB), mostly the gate networks' noise through the duty cycle; the stretch row reads not measured on the extracted core |
-| `ci-time` | the clean-clone .ci/run of 8e4a75d took 1904 s (31.7 minutes) on 8 cores with nothing else running, spec runs 1652 s and fault reruns 236 s, against the 30 minutes aimed at; the CI of the landing of 3342be7, the same benches, took 1759 s; the 22 calibration and two-tone runs take some 500 s each, nearly 90% of the CPU time of the spec runs, and the fault reruns add the longest conversion run (190 s); windows later after each code step were not taken for this reason (model-dac-lag) |

@@ -296,7 +296,8 @@ calibration bench on the extracted core:
    +33.12 dBm against +32.35 dBm at (46, 45), with the model 2.84 dB away instead of 3.20 dB.
    Seed 2 at slow_cold, the five fast_hot seeds and the two-tone at typ kept their codes and
    figures. The parameter transient costs 27% more, about 74 CPU-seconds in each of the 22
-   parameter transients of CI, which the 30 minutes of CI cannot hold, so it was not kept.
+   parameter transients of CI. That is about 200 s more CI, which would take its slower clean-clone
+   runs (up to 1904 s) past 30 minutes, so it was not kept.
 3. The lag fitted in each window at no cost in simulated time. The deck saved both DAC outputs,
    which were averaged over whole LO periods and fitted with a settled level and one exponential
    from 20 ns after the code step, and each duty point moved by the window's mean less the settled
