@@ -204,12 +204,12 @@ The CPU times are the wall times of single-threaded runs in the clean-clone CI r
 which kept every core busy; the threshold bench's are its own CPU count. A whole `signoff run`
 of `signoff/mixer.toml` holds 4 conversion runs, 3 trim runs, 21 calibration runs, one twotone run, the
 threshold, logic, flow and noise benches and the reruns of three planted faults, and
-`signoff/core.toml` runs beside it. A clean-clone `.ci/run` of commit 07bbd5d with an empty HOME
-took 1516 s (25.3 minutes) on 8 cores with nothing else running, of which the spec runs of
-`signoff/mixer.toml` took 1316 s and its three fault reruns 188 s, with the same figures as the
-run of 8992948 that the results table names. Runs of the same benches have taken up to 1904 s
-(8e4a75d), so CI stands some 5 minutes inside the 30 minutes aimed at, and the 22 calibration and
-two-tone runs take nearly 90% of the CPU time of the spec runs.
+`signoff/core.toml` runs beside it. Clean-clone `.ci/run`s with an empty HOME on 8 cores with
+nothing else running took 1516 s (07bbd5d), 1836 s (a5b50f7) and 1904 s (8e4a75d) with the same
+benches and the same figures as the run of 8992948 that the results table names: spec runs of
+`signoff/mixer.toml` of 1316 to 1652 s and fault reruns of 188 to 256 s. The 22 calibration and
+two-tone runs take nearly 90% of the CPU time of the spec runs. CI thus stands at the 30 minutes
+aimed at, and the row stays on the pending list.
 The clean-clone run of 13fa97a, with three corners and
 before the gate hold, took 1560 s. The transients use KLU, which cut the calibration runs from 580
 to 830 s to 340 to 440 s on the extracted core (design notes).

@@ -236,3 +236,4 @@ The open items below are copied from `signoff/pending`, with the best figures re
 | `model-dac-lag` | the parameter transient reads each duty point 40 ns after its code step, while the DAC outputs still settle (time constant near 15 ns), so the model's duty slopes read 1.9 and 4.3% low at slow_cold seed 1 and its LO_DC2 lands one code from where a fully settled run puts it (45 against 44, model 3.20 against 2.84 dB from the transistors; signoff sim calibration, extracted core); the other seeds at slow_cold and fast_hot and the two-tone at typ keep their codes; three attempts recorded in the design notes: the window's average of the DAC output (carries the rectified drop), windows 80 ns after each step (27% more parameter transient, about 200 s more CI, which would take its slower runs of up to 1904 s past 30 minutes) and the lag fitted in each window (no code or IIP2 changed) |
 | `iip2-cal-stretch` | stretch, model: +29.43 dBm at slow_hot seed 1 (limit +40 dBm), 18 of 20 corners and seeds under it, CI of 8992948, extracted core; the transistors' worst is +32.35 dBm (slow_cold seed 1) |
 | `nf-dsb-stretch` | stretch: the DSB noise-figure estimate groups the noise by the schematic's device names, so it runs on the schematic only (make noise): 12.9 dB at typ, 12.3 dB at slow_cold and 13.7 dB at fast_hot (limit 12 dB), mostly the gate networks' noise through the duty cycle; the stretch row reads not measured on the extracted core |
+| `ci-time` | clean-clone .ci/run on 8 cores with nothing else running took 1516 s (07bbd5d), 1836 s (a5b50f7) and 1904 s (8e4a75d) with the same benches and figures, against the 30 minutes aimed at; the spec runs took 1316 to 1652 s and the fault reruns 188 to 256 s; the 22 calibration and two-tone runs take nearly 90% of the spec runs' CPU time, and the comparator threshold decks inside each of them (about 100 of some 600 CPU-seconds) are the next cut |
