@@ -38,13 +38,14 @@ GATE_HOLD = 20               # ns
 GATE_HOLD_CONDUCTANCE = 5e-3  # S, 1.7 ns against the 8 pF caps
 GATE_RELEASE = 1             # ns
 
-# final transient, ns
-OFFSET_WINDOW = (100, 200)
-FINAL_TONE_START = 200
-FLIP = 350
-WINDOW_0 = (250, 350)
-WINDOW_180 = (400, 500)
-FINAL_END = 500
+# final transient, ns: the output settles to 1 uV of its offset in 120 ns, whose window holds
+# 47 LO periods; each tone window follows 50 ns of settling
+OFFSET_WINDOW = (120, 140)
+FINAL_TONE_START = 140
+FLIP = 290
+WINDOW_0 = (190, 290)
+WINDOW_180 = (340, 440)
+FINAL_END = 440
 
 
 def static_deck():

@@ -53,10 +53,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outm) v(rf) i(vdd) v(xmix.xcore.dp) v(xmix.xcore.dm) v(xmix.gp1)
-tran 5p 200n 0 6.64p
-meas tran dp_min min v(xmix.xcore.dp) from=100n to=200n
-meas tran dm_min min v(xmix.xcore.dm) from=100n to=200n
-meas tran lo_gate_pp pp v(xmix.gp1) from=100n to=200n
+* 80 ns for the bias to settle, then a window of one period of the 10 MHz spacing
+tran 5p 180n 0 6.64p
+meas tran dp_min min v(xmix.xcore.dp) from=80n to=180n
+meas tran dm_min min v(xmix.xcore.dm) from=80n to=180n
+meas tran lo_gate_pp pp v(xmix.gp1) from=80n to=180n
 let lo_gate_amp = lo_gate_pp / 2
 print lo_gate_amp
 linearize v(outp) v(outm) v(rf) i(vdd)

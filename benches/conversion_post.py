@@ -10,7 +10,7 @@ from analysis.tones import LO  # noqa: E402
 from analysis.waveform import MeasurementError, mean, phasor, read_wrdata  # noqa: E402
 
 IF_GRID = [10e6 * k for k in range(1, 16)]
-WINDOW = (100e-9, 200e-9)
+WINDOW = (80e-9, 180e-9)      # after the bias settles; one period of the 10 MHz tone spacing
 
 
 def figures(path, vdd):

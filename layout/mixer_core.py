@@ -5,9 +5,9 @@ import pya
 
 OUTPUT = "build/layout/mixer_core.gds"
 
-# switch size per device, equal to the schematic's (um), drawn as four units each
+# switch size per device, equal to the schematic's (um), drawn as two units of two 6 um fingers
 QUAD_W = 24.0
-QUAD_NG = 12
+QUAD_NG = 4
 QUAD_L = 0.13
 
 # unit counts and matched arrays
@@ -15,10 +15,13 @@ LOAD_UNITS = {"P": 39, "M": 41}
 LOAD_NETS = {"P": "OUTP", "M": "OUTM", "T": "OUTM"}
 QUAD = {"MP1": ("GP1", "OUTP", "DP"), "MM1": ("GM1", "OUTM", "DP"),
         "MP2": ("GP2", "OUTM", "DM"), "MM2": ("GM2", "OUTP", "DM")}
-QUAD_ROWS = [["MP1", "MM1", "MP2", "MM2", "MM2", "MP2", "MM1", "MP1"],
-             ["MM2", "MP2", "MM1", "MP1", "MP1", "MM1", "MP2", "MM2"]]
-GM_UNITS = {"P": 25, "M": 25, "R": 2}
-GM_FINGER = 12.0
+# one unit of each switch in each row, diagonally opposite, so that all four share one centroid
+QUAD_ROWS = [["MP1", "MM1", "MP2", "MM2"],
+             ["MM2", "MP2", "MM1", "MP1"]]
+QUAD_SLOTS = len(QUAD_ROWS[0]) + 1
+GM_UNITS = {"P": 12, "M": 12}
+GM_FINGER = 25.0
+GM_REF_FINGER = 25.5     # the mirror's one finger: M_P at about 11 times IREF, 1.08 mA at typ
 GM = {"P": ("GRF", "DP"), "M": ("GMM", "DM"), "R": ("IREF", "IREF")}
 CAP_COLUMNS = 9
 GAP_NETS = ["OUTP", "OUTM"]
@@ -159,9 +162,10 @@ def centroid_row(counts, middle):
     return half[::-1] + core + half
 
 
-# gm pair and mirror: one row of single-finger 12/0.2 um units under five drain and gate tracks
-GM_PITCH = 2.0
-gm_row = ["D"] + centroid_row(GM_UNITS, "D") + ["D"]
+# gm pair and mirror: one row of single-finger 25/0.2 um units under five drain and gate tracks,
+# the mirror in the middle slot
+GM_PITCH = 4.0
+gm_row = ["D"] + centroid_row(GM_UNITS, "R") + ["D"]
 gm_right = (len(gm_row) - 1) * GM_PITCH + 1.2
 gm_tracks = {"DP": (GM_FINGER + 1.6, 0.5), "IREF": (GM_FINGER + 3.0, 0.4), "GRF": (GM_FINGER + 4.0, 0.4),
              "GMM": (GM_FINGER + 5.0, 0.4), "DM": (GM_FINGER + 6.3, 0.5)}
@@ -171,7 +175,8 @@ rect("m1", gm_ring[0], gm_ring[1], gm_ring[2], -0.4)
 rect("m2", gm_ring[0], gm_ring[1], gm_ring[2], -0.8)
 cuts("via1", 0.19, 0.29, gm_ring[0] + 0.1, gm_ring[1] + 0.7, gm_ring[2] - 0.1, -0.9)
 for i, name in enumerate(gm_row):
-    gate, drain, source = mos(i * GM_PITCH, 0, GM_FINGER, 0.2, 1, dummy=name == "D")
+    width = GM_REF_FINGER if name == "R" else GM_FINGER
+    gate, drain, source = mos(i * GM_PITCH, 0, width, 0.2, 1, dummy=name == "D")
     if name != "D":
         gate_net, drain_net = GM[name]
         drop(gate.left, gate.right, gate.top, gm_tracks[gate_net])
@@ -198,13 +203,13 @@ quad_flip = 4.0
 quad_track = unit_w / unit_ng + 1.7
 quad_y = gm_ring[3] + 1.5 + quad_flip + quad_track + 5.0
 quad_ring = (quad_x - 1.7, quad_y - quad_flip - quad_track - 5.0,
-             quad_x + 9 * QUAD_PITCH + unit_active + 2.16, quad_y + quad_track + 5.4)
+             quad_x + QUAD_SLOTS * QUAD_PITCH + unit_active + 2.16, quad_y + quad_track + 5.4)
 for row, (names, orient) in enumerate(zip(QUAD_ROWS, (pya.DTrans.R0, pya.DTrans.M0))):
     y0 = quad_y - row * quad_flip
     sign = 1 if row == 0 else -1
     tracks = {net: (y0 + sign * (quad_track + 0.8 * k), 0.4) for net, k in quad_out.items()}
     sources = {net: (quad_y + y, width) for net, (y, width) in quad_source.items()}
-    for end, x, end_orient in ((0, quad_x, orient), (9, quad_x + 9 * QUAD_PITCH + unit_active,
+    for end, x, end_orient in ((0, quad_x, orient), (QUAD_SLOTS, quad_x + QUAD_SLOTS * QUAD_PITCH + unit_active,
                                                       orient * pya.DTrans.M90)):
         gate, _, _ = mos(x, y0, unit_w, QUAD_L, unit_ng, end_orient, dummy=True)
         edge = quad_ring[0] + 0.6 if end == 0 else quad_ring[2] - 0.6
@@ -235,9 +240,9 @@ for net, x in quad_ends.items():
           (quad_y - quad_flip - quad_track - 0.8 * k, "m2", 0.4))
     if net.startswith("G"):
         label("m3", net, x + 0.3, quad_y)
-for net, x in (("DP", quad_x + 15.0), ("DM", quad_x + 18.4)):
+for net, x in (("DP", quad_x + 4.0), ("DM", quad_x + 7.4)):
     riser(x, x + 0.6, (quad_y + quad_source[net][0], "m2", 0.6), (gm_tracks[net][0], "m2", 0.8))
-rect("m1", quad_x + 16.0, gm_ring[3] - 0.6, quad_x + 17.5, quad_ring[1] + 0.6)
+rect("m1", quad_x + 10.0, gm_ring[3] - 0.6, quad_x + 11.5, quad_ring[1] + 0.6)
 
 # loads: rppd units, two output buses below, Vdd strap above
 RES_PITCH = 2.0
@@ -262,7 +267,7 @@ for net, (y, width) in res_bus.items():
 ring(*res_ring)
 for net, x in (("OUTP", quad_ends["OUTP"]), ("OUTM", quad_ends["OUTM"])):
     riser(x, x + 0.6, (quad_y + quad_track + 0.8 * quad_out[net], "m2", 0.4), (res_bus[net][0], "m2", 1.0))
-rect("m1", quad_x + 16.0, quad_ring[3] - 0.6, quad_x + 17.5, res_ring[1] + 0.6)
+rect("m1", quad_x + 10.0, quad_ring[3] - 0.6, quad_x + 11.5, res_ring[1] + 0.6)
 
 # load caps with the trim cap in the middle of one array; Vdd on the top plates
 CAP_PITCH = 11.1

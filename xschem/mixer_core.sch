@@ -39,42 +39,42 @@ C {lab_pin.sym} 940 -270 0 0 {name=l10 lab=OUTM}
 T {trims OUTM for the shared parasitics, equal time constants} 900 -240 0 0 0.2 0.2 {}
 
 T {switching quad} 250 -110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MP1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MP1 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l11 lab=OUTP}
 C {lab_pin.sym} 280 0 0 0 {name=l12 lab=GP1}
 C {lab_pin.sym} 320 30 0 0 {name=l13 lab=DP}
 C {lab_pin.sym} 320 0 0 0 {name=l14 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MM1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MM1 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l15 lab=OUTM}
 C {lab_pin.sym} 480 0 0 0 {name=l16 lab=GM1}
 C {lab_pin.sym} 520 30 0 0 {name=l17 lab=DP}
 C {lab_pin.sym} 520 0 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MP2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MP2 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l19 lab=OUTM}
 C {lab_pin.sym} 680 0 0 0 {name=l20 lab=GP2}
 C {lab_pin.sym} 720 30 0 0 {name=l21 lab=DM}
 C {lab_pin.sym} 720 0 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MM2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MM2 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l23 lab=OUTP}
 C {lab_pin.sym} 880 0 0 0 {name=l24 lab=GM2}
 C {lab_pin.sym} 920 30 0 0 {name=l25 lab=DM}
 C {lab_pin.sym} 920 0 0 0 {name=l26 lab=VSS}
-T {24 um: switches harder at the same LO, so pair 2 shares the output less with pair 1 and the calibrated IMD2 floor rises; DP stays 53 mV above M_P's Vdsat at slow_cold} 250 60 0 0 0.2 0.2 {}
+T {24 um: switches harder at the same LO, so pair 2 shares the output less with pair 1 and the calibrated IMD2 floor rises. Four 6 um fingers: the extraction simulates each finger as a PSP device, and 2 um fingers raised the threshold and pulled DP down} 250 60 0 0 0.2 0.2 {}
 
 T {gm pair and mirror} 250 200 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MREF l=0.2u w=24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MREF l=0.2u w=25.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l27 lab=IREF}
 C {lab_pin.sym} -20 300 0 0 {name=l28 lab=IREF}
 C {lab_pin.sym} 20 330 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l30 lab=VSS}
-T {2 units of the 2:25 mirror, same 12 um finger as M_P} -60 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MRFP l=0.2u w=300u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one 25.5 um finger: M_P carries about 11 times IREF, 1.08 mA at typ; a 24 um finger gave 1.15 mA, and the IMD2 at codes 32 and 32 then read 4 dB from the model} -60 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MRFP l=0.2u w=300u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l31 lab=DP}
 C {lab_pin.sym} 380 300 0 0 {name=l32 lab=GRF}
 C {lab_pin.sym} 420 330 0 0 {name=l33 lab=VSS}
 C {lab_pin.sym} 420 300 0 0 {name=l34 lab=VSS}
-T {M_P, 25 single 12 um fingers: gm/ID near 18 at 1.2 mA; L 0.2 um for ro and matching; wide fingers keep the extracted device count low} 340 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MRFM l=0.2u w=300u ng=25 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M_P, 12 single 25 um fingers: gm/ID near 18 at 1.2 mA; L 0.2 um for ro and matching; the extraction simulates each finger as a PSP device, so wide fingers keep the transients short} 340 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MRFM l=0.2u w=300u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l35 lab=DM}
 C {lab_pin.sym} 780 300 0 0 {name=l36 lab=GMM}
 C {lab_pin.sym} 820 330 0 0 {name=l37 lab=VSS}
