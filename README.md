@@ -129,7 +129,7 @@ locked corners), `mc` (calibration with five mismatch seeds at each corner), `no
 
 | Cell | Kind | Contents |
 |---|---|---|
-| mixer_core | xschem, drawn (`layout/mixer_core.py`) | M_P, M_M (300/0.2 um, 25 fingers) and their 2:25 mirror; 8 pF RF coupling and 10 kohm bias; RF_EN series switch and pull-down; switch quad (24/0.13 um); loads of 39 and 41 rppd units with one cap_cmim unit each and a trim cap for equal time constants |
+| mixer_core | xschem, drawn (`layout/mixer_core.py`) | M_P, M_M (300/0.2 um, 12 fingers of 25 um) and their mirror of one 25.5 um finger; 8 pF RF coupling and 10 kohm bias; RF_EN series switch and pull-down; switch quad (24/0.13 um, four 6 um fingers each); loads of 39 and 41 rppd units with one cap_cmim unit each and a trim cap for equal time constants |
 | lo_bias | xschem | 0.7 pF LO coupling and 5 kohm gate bias for one switch pair |
 | lo_dac | xschem | Two-step rppd string: eight coarse segments over a switch replica, a fine string across the chosen segment, one-hot active-low selects (24 PMOS); VMID is the code-32 tap |
 | input_swap | xschem | Four transmission gates and an inverter, then an RC low-pass on each side (7 ns at typ) |
@@ -190,8 +190,8 @@ At the defaults a calibration takes 6.34 us (logic bench).
 
 | Bench | Kind | What it runs | Figures | CPU at typ, extracted core |
 |---|---|---|---|---|
-| conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 200 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | 170 to 185 s |
-| calibration | command | a DC sweep of the codes, operating points and load AC runs, a 675 ns parameter transient (code steps with a 20 MHz test current into DP, the tones, RF test currents into DP, both phases), M_P's copy replayed at the tones, the comparator's thresholds with the LO held, the model's search, a 90 ns run of the 20 MHz test current at the model's codes for Z_DP, a 500 ns transient at the model's codes | iip2_cal_dbm (model), iip2_cal_delta_db, threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 385 to 534 s |
+| conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 180 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | 170 to 185 s |
+| calibration | command | a DC sweep of the codes, operating points and load AC runs, a 675 ns parameter transient (code steps with a 20 MHz test current into DP, the tones, RF test currents into DP, both phases), M_P's copy replayed at the tones, the comparator's thresholds with the LO held, the model's search, a 90 ns run of the 20 MHz test current at the model's codes for Z_DP, a 440 ns transient at the model's codes | iip2_cal_dbm (model), iip2_cal_delta_db, threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 385 to 534 s |
 | twotone | command | the same runs at codes 32 and 32, without the search | iip2_model_dbm, iip2_tr_dbm, iip2_delta_db (magnitude) | about 390 s |
 | threshold | command | the comparator's decision threshold inside the whole mixer in both phases, direct and swapped, first with the LO held, then with it running; fails on a reversed polarity | threshold_*_mv, lo_shift_abs_mv | about 660 s (60 s with the LO held); its four LO-running decks run side by side, 217 s of wall time |
 | trim | command | whole mixer, LO running, RF port quiet: LO_DC1 at 28 and 36 with RF_EN high, then LO_DC2 at 28 and 36 with RF_EN low, 280 ns | trim_step1_mv, trim_step2_mv (signed), offset_phase1_mv, offset_phase2_mv | 75 to 78 s |
