@@ -169,8 +169,8 @@ the crossing of finding 32 stays in ``make crossings``.
      - serious
      - The calibration bench measures the gain of its final transient at the calibrated codes.
        The drawn core lost 1.1 dB to wiring and split fingers, so the RF coupling grew from 4
-       to 8 pF and the gm row is drawn in single 12 um fingers (later 25 um, with the switches in
-       6 um fingers; design notes, mixer_core).
+       to 8 pF and the gm row is drawn in single 12 um fingers (later 25 um; design notes,
+       mixer_core).
      - Project row ``gain_cal`` (at least 9 dB) at every corner and seed; ``gain`` on the
        extracted core.
    * - 22

@@ -5,9 +5,9 @@ import pya
 
 OUTPUT = "build/layout/mixer_core.gds"
 
-# switch size per device, equal to the schematic's (um), drawn as two units of two 6 um fingers
+# switch size per device, equal to the schematic's (um), drawn as four units each
 QUAD_W = 24.0
-QUAD_NG = 4
+QUAD_NG = 12
 QUAD_L = 0.13
 
 # unit counts and matched arrays
@@ -15,9 +15,8 @@ LOAD_UNITS = {"P": 39, "M": 41}
 LOAD_NETS = {"P": "OUTP", "M": "OUTM", "T": "OUTM"}
 QUAD = {"MP1": ("GP1", "OUTP", "DP"), "MM1": ("GM1", "OUTM", "DP"),
         "MP2": ("GP2", "OUTM", "DM"), "MM2": ("GM2", "OUTP", "DM")}
-# one unit of each switch in each row, diagonally opposite, so that all four share one centroid
-QUAD_ROWS = [["MP1", "MM1", "MP2", "MM2"],
-             ["MM2", "MP2", "MM1", "MP1"]]
+QUAD_ROWS = [["MP1", "MM1", "MP2", "MM2", "MM2", "MP2", "MM1", "MP1"],
+             ["MM2", "MP2", "MM1", "MP1", "MP1", "MM1", "MP2", "MM2"]]
 QUAD_SLOTS = len(QUAD_ROWS[0]) + 1
 GM_UNITS = {"P": 12, "M": 12}
 GM_FINGER = 25.0
@@ -195,6 +194,7 @@ if abs(QUAD_W / QUAD_NG * 100 - round(QUAD_W / QUAD_NG * 100)) > 1e-6:
 unit_w = QUAD_W / quad_units
 unit_ng = QUAD_NG // quad_units
 unit_active = unit_ng * (QUAD_L + 0.38) + 0.3
+dummy_active = QUAD_L + 0.38 + 0.3
 QUAD_PITCH = unit_active + 1.06
 quad_x = 66.0
 quad_out = {"OUTP": 0, "OUTM": 1, "GP1": 2, "GM1": 3, "GP2": 4, "GM2": 5}
@@ -209,9 +209,10 @@ for row, (names, orient) in enumerate(zip(QUAD_ROWS, (pya.DTrans.R0, pya.DTrans.
     sign = 1 if row == 0 else -1
     tracks = {net: (y0 + sign * (quad_track + 0.8 * k), 0.4) for net, k in quad_out.items()}
     sources = {net: (quad_y + y, width) for net, (y, width) in quad_source.items()}
-    for end, x, end_orient in ((0, quad_x, orient), (QUAD_SLOTS, quad_x + QUAD_SLOTS * QUAD_PITCH + unit_active,
-                                                      orient * pya.DTrans.M90)):
-        gate, _, _ = mos(x, y0, unit_w, QUAD_L, unit_ng, end_orient, dummy=True)
+    # one dummy finger at each end, at the units' own spacing
+    for end, x, end_orient in ((0, quad_x + unit_active - dummy_active, orient),
+                               (QUAD_SLOTS, quad_x + QUAD_SLOTS * QUAD_PITCH + dummy_active, orient * pya.DTrans.M90)):
+        gate, _, _ = mos(x, y0, unit_w / unit_ng, QUAD_L, 1, end_orient, dummy=True)
         edge = quad_ring[0] + 0.6 if end == 0 else quad_ring[2] - 0.6
         rect("m1", min(edge, gate.left), gate.bottom, max(edge, gate.right), gate.top)
     for i, name in enumerate(names):
@@ -240,9 +241,9 @@ for net, x in quad_ends.items():
           (quad_y - quad_flip - quad_track - 0.8 * k, "m2", 0.4))
     if net.startswith("G"):
         label("m3", net, x + 0.3, quad_y)
-for net, x in (("DP", quad_x + 4.0), ("DM", quad_x + 7.4)):
+for net, x in (("DP", quad_x + 15.0), ("DM", quad_x + 18.4)):
     riser(x, x + 0.6, (quad_y + quad_source[net][0], "m2", 0.6), (gm_tracks[net][0], "m2", 0.8))
-rect("m1", quad_x + 10.0, gm_ring[3] - 0.6, quad_x + 11.5, quad_ring[1] + 0.6)
+rect("m1", quad_x + 16.0, gm_ring[3] - 0.6, quad_x + 17.5, quad_ring[1] + 0.6)
 
 # loads: rppd units, two output buses below, Vdd strap above
 RES_PITCH = 2.0
@@ -267,7 +268,7 @@ for net, (y, width) in res_bus.items():
 ring(*res_ring)
 for net, x in (("OUTP", quad_ends["OUTP"]), ("OUTM", quad_ends["OUTM"])):
     riser(x, x + 0.6, (quad_y + quad_track + 0.8 * quad_out[net], "m2", 0.4), (res_bus[net][0], "m2", 1.0))
-rect("m1", quad_x + 10.0, quad_ring[3] - 0.6, quad_x + 11.5, res_ring[1] + 0.6)
+rect("m1", quad_x + 16.0, quad_ring[3] - 0.6, quad_x + 17.5, res_ring[1] + 0.6)
 
 # load caps with the trim cap in the middle of one array; Vdd on the top plates
 CAP_PITCH = 11.1

@@ -25,12 +25,12 @@ C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RBOT w=1e-6 l=7.7e-6 model=rppd body=VSS sp
 C {lab_pin.sym} 0 -30 0 0 {name=l5 lab=T0}
 C {lab_pin.sym} 0 30 0 0 {name=l6 lab=NB}
 T {2.0 kohm over the replica puts code 32 near 0.82 V at typ; VMID is the code-32 tap} 40 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 150 0 0 {name=MREP l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 150 0 0 {name=MREP l=0.13u w=5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l29 lab=NB}
 C {lab_pin.sym} -40 150 0 0 {name=l30 lab=NB}
 C {lab_pin.sym} 0 180 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 0 150 0 0 {name=l32 lab=VSS}
-T {switch replica at its current density, in one finger as the switches' 6 um fingers: the window follows the switches' Vth, so DP moves 100 mV less over the corners} 40 190 0 0 0.2 0.2 {}
+T {switch replica at its current density: the window follows the switches' Vth, so DP moves 100 mV less over the corners} 40 190 0 0 0.2 0.2 {}
 
 T {coarse selects: the fine string spans the chosen segment} 300 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MCL[7:0] l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -39,27 +39,27 @@ C {lab_pin.sym} 940 -270 0 0 {name=l10 lab=OUTM}
 T {trims OUTM for the shared parasitics, equal time constants} 900 -240 0 0 0.2 0.2 {}
 
 T {switching quad} 250 -110 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MP1 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MP1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l11 lab=OUTP}
 C {lab_pin.sym} 280 0 0 0 {name=l12 lab=GP1}
 C {lab_pin.sym} 320 30 0 0 {name=l13 lab=DP}
 C {lab_pin.sym} 320 0 0 0 {name=l14 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MM1 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MM1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l15 lab=OUTM}
 C {lab_pin.sym} 480 0 0 0 {name=l16 lab=GM1}
 C {lab_pin.sym} 520 30 0 0 {name=l17 lab=DP}
 C {lab_pin.sym} 520 0 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MP2 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=MP2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 0 {name=l19 lab=OUTM}
 C {lab_pin.sym} 680 0 0 0 {name=l20 lab=GP2}
 C {lab_pin.sym} 720 30 0 0 {name=l21 lab=DM}
 C {lab_pin.sym} 720 0 0 0 {name=l22 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MM2 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MM2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l23 lab=OUTP}
 C {lab_pin.sym} 880 0 0 0 {name=l24 lab=GM2}
 C {lab_pin.sym} 920 30 0 0 {name=l25 lab=DM}
 C {lab_pin.sym} 920 0 0 0 {name=l26 lab=VSS}
-T {24 um: switches harder at the same LO, so pair 2 shares the output less with pair 1 and the calibrated IMD2 floor rises. Four 6 um fingers: the extraction simulates each finger as a PSP device, and 2 um fingers raised the threshold and pulled DP down} 250 60 0 0 0.2 0.2 {}
+T {24 um: switches harder at the same LO, so pair 2 shares the output less with pair 1 and the calibrated IMD2 floor rises; twelve 2 um fingers: 3 and 6 um fingers lowered the calibrated IIP2 at slow_cold by 1 to 3 dB} 250 60 0 0 0.2 0.2 {}
 
 T {gm pair and mirror} 250 200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MREF l=0.2u w=25.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

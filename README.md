@@ -129,7 +129,7 @@ locked corners), `mc` (calibration with five mismatch seeds at each corner), `no
 
 | Cell | Kind | Contents |
 |---|---|---|
-| mixer_core | xschem, drawn (`layout/mixer_core.py`) | M_P, M_M (300/0.2 um, 12 fingers of 25 um) and their mirror of one 25.5 um finger; 8 pF RF coupling and 10 kohm bias; RF_EN series switch and pull-down; switch quad (24/0.13 um, four 6 um fingers each); loads of 39 and 41 rppd units with one cap_cmim unit each and a trim cap for equal time constants |
+| mixer_core | xschem, drawn (`layout/mixer_core.py`) | M_P, M_M (300/0.2 um, 12 fingers of 25 um) and their mirror of one 25.5 um finger; 8 pF RF coupling and 10 kohm bias; RF_EN series switch and pull-down; switch quad (24/0.13 um, twelve 2 um fingers each); loads of 39 and 41 rppd units with one cap_cmim unit each and a trim cap for equal time constants |
 | lo_bias | xschem | 0.7 pF LO coupling and 5 kohm gate bias for one switch pair |
 | lo_dac | xschem | Two-step rppd string: eight coarse segments over a switch replica, a fine string across the chosen segment, one-hot active-low selects (24 PMOS); VMID is the code-32 tap |
 | input_swap | xschem | Four transmission gates and an inverter, then an RC low-pass on each side (7 ns at typ) |
