@@ -30,10 +30,10 @@ the conversion, calibration and two-tone benches simulate. lo_bias, lo_dac, inpu
 comparator are schematic. "Model" marks a figure of the calibration model, whose parameters
 come from transistor runs of the whole mixer at the same corner and seed. The runs named are:
 
-- CI: `signoff run signoff/mixer.toml`, extracted core, in the clean-clone `.ci/run` of commit 8992948,
-  at the four corners typ, slow_cold, fast_hot and slow_hot. A local `signoff run` of commit
-  3342be7, whose circuits and benches are those of 8992948, gave the same figures and is the run
-  behind the datasheet;
+- CI: `signoff run signoff/mixer.toml`, extracted core, in the clean-clone `.ci/run` of commit e4649bd,
+  at the four corners typ, slow_cold, fast_hot and slow_hot, with M_P and M_M in 25 um fingers.
+  The datasheet is still from a local `signoff run` of commit 3342be7, on the core with 12 um
+  fingers (pending);
 - schematic: `signoff sim signoff/mixer.toml calibration conversion --schematic` at typ,
   slow_cold and fast_hot, five seeds each, which CI does not run, before the gate hold and the
   slow_hot corner. Its calibration runs still limited the
@@ -42,44 +42,45 @@ come from transistor runs of the whole mixer at the same corner and seed. The ru
 
 | Row (limit) | Extracted core, CI: worst, where | Schematic: worst, where | Source | Status |
 |---|---|---|---|---|
-| Conversion gain (at least 9 dB) | 8.50 dB, slow_hot (9.32 dB at fast_hot, 12.11 dB at slow_cold) | 10.58 dB, fast_hot | transistors | missed at slow_hot, pending |
-| Offset after calibration (at most 5 mV) | 2.30 mV, fast_hot seed 5 | 2.46 mV, typ seed 1 | transistors at the model's codes | met |
-| IIP2 after calibration (at least +30 dBm) | +29.43 dBm, slow_hot seed 1 (+33.29 dBm at slow_cold seed 2) | +44.3 dBm, fast_hot seed 4 (earlier model) | model | missed at slow_hot, pending |
-| IIP2 after calibration, stretch (at least +40 dBm) | +29.43 dBm, slow_hot seed 1 | +44.3 dBm (earlier model) | model | missed, pending |
-| IIP2 model against transistors at codes 32 and 32 (at most 3 dB) | 0.003 dB (+32.27 against +32.27 dBm) | | model and transistors, typ | met |
-| Own row: IIP2 model against transistors after calibration (at most 3 dB) | 15.1 dB, fast_hot seed 1; 10 of 15 within 3 dB (slow_hot not in the row yet) | | model and transistors | missed, pending |
-| Whole circuit, IIP2 after calibration, typ (at least +30 dBm) | +38.55 dBm | +40.7 dBm | transistors | met |
-| Whole circuit, IIP2 after calibration, every corner and seed (at least +30 dBm) | +32.35 dBm, slow_cold seed 1 (+34.53 dBm at slow_hot seed 1) | +36.2 dBm, slow_cold seed 1 | transistors | met |
+| Conversion gain (at least 9 dB) | 8.56 dB, slow_hot (9.47 dB at fast_hot, 12.15 dB at slow_cold) | 10.58 dB, fast_hot | transistors | missed at slow_hot, pending |
+| Offset after calibration (at most 5 mV) | 2.03 mV, fast_hot seed 3 | 2.46 mV, typ seed 1 | transistors at the model's codes | met |
+| IIP2 after calibration (at least +30 dBm) | +27.00 dBm, slow_hot seed 1 (+27.60 dBm at slow_cold seed 1, +28.60 dBm at typ seed 1) | +44.3 dBm, fast_hot seed 4 (earlier model) | model | missed at three corners, pending |
+| IIP2 after calibration, stretch (at least +40 dBm) | +27.00 dBm, slow_hot seed 1 | +44.3 dBm (earlier model) | model | missed, pending |
+| IIP2 model against transistors at codes 32 and 32 (at most 3 dB) | 0.12 dB (+29.00 against +28.88 dBm) | | model and transistors, typ | met |
+| Own row: IIP2 model against transistors after calibration (at most 3 dB) | 8.18 dB, fast_hot seed 2; 10 of 15 within 3 dB (slow_hot not in the row yet) | | model and transistors | missed, pending |
+| Whole circuit, IIP2 after calibration, typ (at least +30 dBm) | +37.29 dBm | +40.7 dBm | transistors | met |
+| Whole circuit, IIP2 after calibration, every corner and seed (at least +30 dBm) | +30.13 dBm, typ seed 1 (+30.28 dBm at slow_cold seed 1, +31.54 dBm at slow_hot seed 1) | +36.2 dBm, slow_cold seed 1 | transistors | met |
 | Calibration time (at most 60 us) | 6.34 us | | Icarus, logic bench | met |
-| Baseband bandwidth (at least 40 MHz) | 50.8 MHz, slow_cold | 54.0 MHz, slow_cold | transistors | met |
-| Supply power (at most 9 mW) | 3.03 mW, typ | 3.05 mW, typ | transistors | met |
+| Baseband bandwidth (at least 40 MHz) | 50.5 MHz, slow_cold | 54.0 MHz, slow_cold | transistors | met |
+| Supply power (at most 9 mW) | 2.94 mW, typ | 3.05 mW, typ | transistors | met |
 | Load imbalance as drawn (4.9 to 5.1%) | 5.00%, typ | 5.00% | transistors | met |
 | DSB noise figure, stretch (at most 12 dB) | not measured | 13.7 dB, fast_hot (estimate) | schematic only | missed, pending |
 | Logic bench failures, reset unknowns (0, 0) | 0, 0 | | Icarus | met |
 | Setup and hold slack, routed logic (at least 0) | 13.995 ns, 0.125 ns | | OpenROAD flow, slow and fast corners | met |
 | Router and DRC violations (0) | 0 | | OpenROAD flow | met |
-| Own row: V_DS - V_DSAT of M_P and M_M (at least 50 mV) | 40.5 mV, slow_hot (56.6 mV at slow_cold) | 47.7 mV, slow_cold | transistors | missed at slow_hot, pending |
-| Own row: gain at the calibrated codes (at least 9 dB) | 9.14 dB, fast_hot seed 3 (slow_hot not in the row yet) | 10.37 dB, fast_hot seed 4 | transistors | met |
-| Own row: I_M shift between phases (at most 1%) | 1.87%, fast_hot seed 1 | 1.87%, fast_hot seed 3 | transistors | missed, pending |
-| Own row: comparator threshold shift with the LO running (at most 0.5 mV) | 0.24 mV, typ | | transistors | met |
-| Own row: offset step per LO_DC1 code, RF_EN high (0.65 to 2.5 mV) | 1.40 mV, slow_cold, to 1.90 mV, fast_hot | | transistors, nominal devices | met |
-| Own row: offset step per LO_DC2 code, RF_EN low (0.65 to 2.5 mV) | 1.37 mV, slow_cold, to 2.10 mV, fast_hot | | transistors, nominal devices | met |
-| mixer_core alone, gain with a bench LO (at least 9 dB, `signoff/core.toml`) | 9.58 dB, fast_hot | | extracted core | met |
+| Own row: V_DS - V_DSAT of M_P and M_M (at least 50 mV) | 45.2 mV, slow_hot (61.6 mV at slow_cold) | 47.7 mV, slow_cold | transistors | missed at slow_hot, pending |
+| Own row: gain at the calibrated codes (at least 9 dB) | 9.23 dB, fast_hot seed 1 (slow_hot not in the row yet) | 10.37 dB, fast_hot seed 4 | transistors | met |
+| Own row: I_M shift between phases (at most 1%) | 1.77%, fast_hot seed 3 | 1.87%, fast_hot seed 3 | transistors | missed, pending |
+| Own row: comparator threshold shift with the LO running (at most 0.5 mV) | 0.23 mV, typ | | transistors | met |
+| Own row: offset step per LO_DC1 code, RF_EN high (0.65 to 2.5 mV) | 1.38 mV, slow_cold, to 1.88 mV, fast_hot | | transistors, nominal devices | met |
+| Own row: offset step per LO_DC2 code, RF_EN low (0.65 to 2.5 mV) | 1.32 mV, slow_cold, to 2.01 mV, fast_hot | | transistors, nominal devices | met |
+| mixer_core alone, gain with a bench LO (at least 9 dB, `signoff/core.toml`) | 9.69 dB, fast_hot | | extracted core | met |
 
-The extracted core passes DRC and LVS in `signoff/core.toml`, with 2.09 pF of wiring
-capacitance over 59,250 um2, and the planted layout fault (an MM2 gate strapped to GP2) is caught
+The extracted core passes DRC and LVS in `signoff/core.toml`, with 2.06 pF of wiring
+capacitance over 62,875 um2 and 83 transistors, and the planted layout fault (an MM2 gate strapped to GP2) is caught
 by LVS. Every transistor figure above comes from whole-mixer transients, with the model's search
 fed by the comparator's own thresholds at each corner and seed. Offset and the IIP2 rows of the
 transistors are judged at the codes that search returns.
 
 `make cal-long` runs the whole calibration on transistors with the calibration logic inside
 ngspice (d_cosim, Verilator), its outputs reaching the mixer through sg13g2 standard-cell
-buffers. By default it runs at the worst case of the last sign-off, slow_cold with mismatch
-sample 1 on the extracted core (`CORNER` and `SAMPLE` pick another, `SAMPLE=0` for nominal
-devices), and the model's search runs on the same draw in the same run folder. The run below
-(extracted core, slow_cold, sample 1, tree of commit 3342be7 with the gate hold and a settle count
-of three cycles for each decision, 103 CPU-minutes, 94 of them the d_cosim transient) is recorded
-and does not gate CI.
+buffers. By default it runs at slow_cold with mismatch sample 1 on the extracted core, the worst
+case of the sign-off run of 3342be7; in the CI of e4649bd the worst is typ seed 1, 0.15 dB under
+slow_cold seed 1 (`CORNER` and `SAMPLE` pick another, `SAMPLE=0` for nominal devices). The
+model's search runs on the same draw in the same run folder. The run below (extracted core with
+M_P and M_M in 12 um fingers, slow_cold, sample 1, tree of commit 3342be7 with the gate hold and a
+settle count of three cycles for each decision, 103 CPU-minutes, 94 of them the d_cosim
+transient) is recorded and does not gate CI; it was not run again on the present core.
 
 | Search | Transistors, logic in d_cosim (trials) | Model, same draw |
 |---|---|---|
@@ -92,7 +93,7 @@ and does not gate CI.
 
 done rose at 6.58 us. At the stored codes (47, 45) the offset was -0.003 mV (0.02 mV in the
 window after done), the IIP2 +33.6 dBm and the gain 12.13 dB; at the model's codes (46, 45) the
-offset was -0.58 mV and the IIP2 +32.35 dBm, as in the sign-off run. The run on 13fa97a, before
+offset was -0.58 mV and the IIP2 +32.35 dBm, as in the sign-off run of 3342be7. The run on 13fa97a, before
 the gate hold, stored the same codes and read the IIP2 1.2 dB higher (+34.8 dBm). LO_DC1's
 direct search kept its last bit where the model drops it, because the transistors' offset moves
 only 0.58 mV from LO_DC1 = 46 to 47 at this draw, where the model's step is 1.47 mV. The cause is
@@ -100,10 +101,11 @@ the LO that the gate bias resistors return to the DAC outputs, which the select 
 a drop that changes from code to code (design notes, lo_dac); it stands on the pending list.
 
 `make crossings` ran the shortest bench of each block at the corner crossings of the plan, on
-the schematic; the design notes hold the table. On the extracted core M_P's drain margin misses
-its row at ss, 85 C, 1.14 V with R and C high (28.7 mV) and at ff, 85 C, 1.14 V with R and C
-high (44.4 mV), and the gain misses 9 dB at the hot, low-supply crossings (8.50 to 8.84 dB);
-both stand on the pending list.
+the schematic; the design notes hold the table. On the extracted core (`signoff sim
+benches/crossings.toml conversion` on the tree of e4649bd) M_P's drain margin misses its row at
+ss, 85 C, 1.14 V with R and C high (33.7 mV), and the gain misses 9 dB at ss, 85 C, 1.2 V with R
+and C low (8.81 dB) and at ff, 85 C, 1.14 V with R and C high (8.98 dB); both stand on the
+pending list.
 
 Rows that are not met, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -190,41 +192,41 @@ At the defaults a calibration takes 6.34 us (logic bench).
 
 | Bench | Kind | What it runs | Figures | CPU at typ, extracted core |
 |---|---|---|---|---|
-| conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 180 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | 170 to 185 s |
-| calibration | command | a DC sweep of the codes, operating points and load AC runs, a 675 ns parameter transient (code steps with a 20 MHz test current into DP, the tones, RF test currents into DP, both phases), M_P's copy replayed at the tones, the comparator's thresholds with the LO held, the model's search, a 90 ns run of the 20 MHz test current at the model's codes for Z_DP, a 440 ns transient at the model's codes | iip2_cal_dbm (model), iip2_cal_delta_db, threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 385 to 534 s |
-| twotone | command | the same runs at codes 32 and 32, without the search | iip2_model_dbm, iip2_tr_dbm, iip2_delta_db (magnitude) | about 390 s |
-| threshold | command | the comparator's decision threshold inside the whole mixer in both phases, direct and swapped, first with the LO held, then with it running; fails on a reversed polarity | threshold_*_mv, lo_shift_abs_mv | about 660 s (60 s with the LO held); its four LO-running decks run side by side, 217 s of wall time |
-| trim | command | whole mixer, LO running, RF port quiet: LO_DC1 at 28 and 36 with RF_EN high, then LO_DC2 at 28 and 36 with RF_EN low, 280 ns | trim_step1_mv, trim_step2_mv (signed), offset_phase1_mv, offset_phase2_mv | 75 to 78 s |
+| conversion | deck | whole mixer at codes 32 and 32, 15 tones at IF 10 to 150 MHz, 3.16 mV each at the source, 180 ns | gain_db, bw_mhz, power_mw, vds_margin_mv | 94 to 99 s (132 to 145 s) |
+| calibration | command | a DC sweep of the codes, operating points and load AC runs, a 675 ns parameter transient (code steps with a 20 MHz test current into DP, the tones, RF test currents into DP, both phases), M_P's copy replayed at the tones, the comparator's thresholds with the LO held, the model's search, a 90 ns run of the 20 MHz test current at the model's codes for Z_DP, a 440 ns transient at the model's codes | iip2_cal_dbm (model), iip2_cal_delta_db, threshold_*_mv, code_direct*, code_swapped*, offset_abs_mv, iip2_tr_dbm, gain_db, lo_dc1, lo_dc2, load_imbalance_pct, i_m_shift_pct, product_2f1_dbc | 358 to 519 s (468 to 584 s) |
+| twotone | command | the same runs at codes 32 and 32, without the search | iip2_model_dbm, iip2_tr_dbm, iip2_delta_db (magnitude) | 472 s (552 s) |
+| threshold | command | the comparator's decision threshold inside the whole mixer in both phases, direct and swapped, first with the LO held, then with it running; fails on a reversed polarity | threshold_*_mv, lo_shift_abs_mv | 365 s of wall time (361 s), its four LO-running decks side by side |
+| trim | command | whole mixer, LO running, RF port quiet: LO_DC1 at 28 and 36 with RF_EN high, then LO_DC2 at 28 and 36 with RF_EN low, 280 ns | trim_step1_mv, trim_step2_mv (signed), offset_phase1_mv, offset_phase2_mv | 72 to 102 s (108 to 113 s) |
 | logic | command | Icarus, top mixer_control: self-checking bench (26 plants, 5 sequence checks, one-hot selects every cycle, the selects at all 64 codes of both DACs) and reset test on all 37 outputs | failures, reset_unknowns, cal_time_us | 0.2 s |
-| flow | command | mixer_control through the stock OpenROAD flow, slow and fast corners, 5% derate | setup_slack_ns, hold_slack_ns, violations | 120 to 150 s |
+| flow | command | mixer_control through the stock OpenROAD flow, slow and fast corners, 5% derate | setup_slack_ns, hold_slack_ns, violations | 267 s (168 s) |
 | noise | deck | .noise of the whole mixer at codes 32 and 32, quad held and balanced, at 1 MHz and both RF sidebands; schematic core only (`make noise`) | nf_dsb_db (estimate), gain_est_db, duty_gain, noise_*_nv, load_noise_ratio | 3 s (schematic) |
-| core_gain | deck | mixer_core alone (`signoff/core.toml`), bench LO at the gates, extracted | gain_db | about 90 s |
+| core_gain | deck | mixer_core alone (`signoff/core.toml`), bench LO at the gates, extracted | gain_db | 63 s for its three corners side by side |
 
-The CPU times are the wall times of single-threaded runs in the clean-clone CI run on 8 cores,
-which kept every core busy; the threshold bench's are its own CPU count. A whole `signoff run`
-of `signoff/mixer.toml` holds 4 conversion runs, 3 trim runs, 21 calibration runs, one twotone run, the
-threshold, logic, flow and noise benches and the reruns of three planted faults, and
-`signoff/core.toml` runs beside it. Clean-clone `.ci/run`s with an empty HOME on 8 cores with
-nothing else running took 1516 s (07bbd5d), 1836 s (a5b50f7) and 1904 s (8e4a75d) with the same
-benches and the same figures as the run of 8992948 that the results table names: spec runs of
-`signoff/mixer.toml` of 1316 to 1652 s and fault reruns of 188 to 256 s. The 22 calibration and
-two-tone runs take nearly 90% of the CPU time of the spec runs. CI thus stands at the 30 minutes
-aimed at, and the row stays on the pending list.
-The clean-clone run of 13fa97a, with three corners and
-before the gate hold, took 1560 s. The transients use KLU, which cut the calibration runs from 580
-to 830 s to 340 to 440 s on the extracted core (design notes).
+The times are the wall times of the runs in the clean-clone CI of e4649bd on 8 cores, which kept
+every core busy, with those of the clean-clone CI of 44faf93 in brackets; the flow and threshold
+runs share their cores with the other runs, so their times follow the load. A whole `signoff run`
+of `signoff/mixer.toml` holds 4 conversion runs, 3 trim runs, 21 calibration runs, one twotone
+run, the threshold, logic, flow and noise benches and the reruns of three planted faults, and
+`signoff/core.toml` runs beside it. The clean-clone `.ci/run` of e4649bd with an empty HOME on 8
+cores with nothing else running took 1548 s (25.8 minutes; spec runs 1362 s, fault reruns 173 s,
+182 CPU-minutes), against 2010 s for 44faf93 the same day (1728 s and 267 s, 232 CPU-minutes).
+The transients spend most of their time in the PSP model, once a finger, so the gm row in 25 um
+fingers and the quad's single dummy fingers (83 transistors in the core instead of 119) made the
+cut, with shorter windows in the final and conversion transients (design notes, mixer_core).
+Earlier clean-clone runs of one tree took from 1516 to 1904 s, so the same tree can take some
+20% longer on another day. The transients use KLU, which cut the calibration runs from 580 to 830 s
+to 340 to 440 s on the extracted core (design notes).
 
 `make cal-model` reruns the model on every saved calibration run folder with comparator offsets
 from -10 to +10 mV and writes build/cal_model/records.csv. `make imd2-sweep` (CORNER and SAMPLES
 pick the run) writes the IMD2 phasor and the offset against LO_DC1 at two LO_DC2 codes, with the
 model's offset, IMD2 and IIP2 beside each point, and `make crossings` runs the corner crossings;
-neither runs in CI. `make cal-model` on the runs of a local `signoff run signoff/mixer.toml` of
-commit 3342be7, whose figures equal those of the clean-clone CI of 8e4a75d (21 run folders at the
-four corners, comparator offsets from -10 to +10 mV, Z_DP measured at the codes of each run's own
-search and the plane elsewhere, so at 120 of the 189 records), gave a worst offset of 2.06 mV
-(fast_hot seed 2, 0 mV) and a worst model IIP2 after calibration of +29.4 dBm (slow_hot seed 1,
--10 mV, where Z_DP is measured). The worst model IIP2 was +38.9 dBm at fast_hot, +34.6 dBm at typ
-and +32.3 dBm at slow_cold.
+neither runs in CI. `make cal-model` on the 21 run folders of the clean-clone CI of e4649bd
+(comparator offsets from -10 to +10 mV, Z_DP measured at the codes of each run's own search and the
+plane elsewhere, so at 117 of the 189 records) gave a worst offset of 1.32 mV (typ, nominal
+devices, -10 mV) and a worst model IIP2 after calibration of +26.2 dBm (slow_hot seed 1, -10 mV,
+Z_DP from the plane). The worst model IIP2 was +34.7 dBm at fast_hot, +28.6 dBm at typ and
++26.8 dBm at slow_cold.
 
 `make datasheet` writes `doc/datasheet.md` and its plots in `doc/img` from the last `signoff run
 signoff/mixer.toml` in `build/signoff/mixer`, together with the IMD2 sweep of `make imd2-sweep`.
@@ -234,9 +236,10 @@ at each corner, the operating conditions, the calibration sequence and its timin
 referred to the available power of the 50 ohm source, and the limitations together with the
 items of `signoff/pending`. The generator stops without writing anything when a run, a figure or
 a file is missing or unreadable. The leaf cells have xschem symbols (`xschem/*.sym`), so they can
-be placed in other schematics. The datasheet in the tree was written from the local `signoff run` of commit 3342be7
-named under Results, with `make imd2-sweep` at typ and the `make cal-long` record above, both
-on the same tree.
+be placed in other schematics. The datasheet in the tree was written from the local `signoff run` of commit 3342be7, on the
+core with M_P and M_M in 12 um fingers, with `make imd2-sweep` at typ and the `make cal-long`
+record above, both on the same tree; neither was run on the present core, so it was not written
+again (pending), except for its layout picture, which `make layout-png` drew from the present core.
 
 The comparator's thresholds enter the model's search at every corner and seed, taken inside the
 whole mixer with the LO held (about 30 CPU-seconds). The threshold bench's own row holds the

@@ -83,7 +83,75 @@ the 50 mV row, while the extracted core reads 56.6 mV and passes. The narrow fin
 switches' threshold, so DP sits lower. A scratch run with single 6 um fingers (ng = 4) gave
 77 mV at slow_cold and 10.6 dB at fast_hot on the schematic. The layout script's quad cannot
 draw single-finger units yet: both rows then drop their sources from the same strip, and a
-first try shorted DP to DM in LVS. Not fixed yet; the row is judged on the extraction.
+first try shorted DP to DM in LVS. The row is judged on the extraction. Units of two 6 um
+fingers, drawn later, lifted the margin but lowered the calibrated IIP2 (next note), so the
+quad keeps its 2 um fingers.
+
+**A clean-clone CI of 33.5 minutes, spent in the transistor models.** The clean-clone `.ci/run`
+of 44faf93 on 8 cores took 2010 s (spec runs 1728 s, fault reruns 267 s, 232 CPU-minutes), and
+the 21 calibration runs and the two-tone run took 89% of the spec runs' wall time. ngspice's
+`rusage` on the final transient of the calibration bench (extracted core, slow_cold seed 1, run
+alone) counted 37,668 time points, every one at the step limit of 1/32 of the LO period, 3.3
+Newton iterations each, and 122 of 139 s in loading the matrix; `perf` put 65% of the run in the
+PSP model's evaluation. reltol 1e-3 instead of 1e-4 still took 3.1 iterations a point, so the
+time goes with the number of PSP devices. The extraction simulates every finger as a device of
+its own, and the core's 119 transistors (25 and 25 fingers of M_P and M_M, two of the mirror, 48
+switch fingers of 2 um, 15 dummies) were 59% of the whole mixer's 202. Fix: M_P and M_M in 12
+fingers of 25 um at a 4 um pitch, the mirror in one finger in the middle slot, and one dummy
+finger instead of three at each end of the quad's rows; the core holds 83 transistors and the
+mixer 166. Three attempts on the way, each a `signoff sim` on the extracted core or a clean-clone
+CI:
+
+1. The switches in two units of two 6 um fingers each (16 transistors and 8 dummies instead of
+   48 and 12), with the gm row above. DP rose, since 2 um fingers raise the switches' threshold, and M_P's
+   V_DS - V_DSAT at slow_hot read 66.5 mV against 40.5 mV, but the calibrated IIP2 on the
+   transistors fell to +28.5 dBm at slow_cold seed 4, three seeds of slow_cold and slow_hot under
+   +30 dBm (clean-clone CI of a0954f5, 1366 s). lo_dac's switch replica in one 5 um finger, to put
+   the window back against the switches' threshold, still read +29.3 dBm at slow_cold seed 3
+   (clean-clone CI of 125e35f, 1325 s). Switches in four units of two 3 um fingers read +30.2 to
+   +33.9 dBm over the five slow_cold seeds, against +32.0 to +35.8 dBm with the 2 um fingers
+   (`signoff sim calibration --corner slow_cold --samples 5`, both with the 25 um gm row). The quad
+   keeps its 2 um fingers.
+2. The mirror's finger. With 24 um, the old 1:12.5 ratio, M_P carried 1.15 mA at typ instead of
+   1.08 mA (`i_p_ma` of the two-tone bench, all three with the 6 um switches of attempt 1), the
+   gain at slow_hot read 9.12 dB, and the two-tone at codes 32 and 32 read +27.5 dBm on the
+   transistors and +31.5 dBm on the model, 3.95 dB apart against the row's 3 dB. A 26 um finger
+   gave 1.06 mA, 8.77 dB and 0.40 dB; 25.5 um gave 1.08 mA, 8.87 dB and 0.10 dB and is kept.
+3. Z_DP inside the final transient, with the 20 MHz test current into DP from 0 to 100 ns and
+   Z_DP read over 40 to 90 ns, instead of its own 90 ns run. Z_DP matched the separate run to
+   0.003%, but the test current's rectified shift of some 30 uV relaxed with a time constant near
+   25 ns and moved the offset 3.6 uV at slow_cold seed 1, so the separate run stays (scratch run
+   of the final deck on the core before this change).
+
+Two shorter windows went in with it, each checked on the core before this change. The final
+transient takes the offset over 120 to 140 ns, where the output has settled to 1 uV, and starts
+the tones at 140 ns (440 ns in all instead of 500 ns): at slow_cold seeds 1 and 2 the offsets
+moved by under 0.03 uV, the IIP2 by 0.008 and 0.016 dB and the gain by under 0.001 dB. The
+conversion window is 80 to 180 ns instead of 100 to 200 ns: on one run's waveform at each of the
+four corners the gain moved by under 0.003 dB and the bandwidth by under 0.3 MHz. The threshold
+row is now the first of the project's rows, so that signoff starts its run before the trim runs
+instead of last, where its four LO-running decks ended the spec runs.
+
+The clean-clone CI of e4649bd then took 1548 s (spec runs 1362 s, fault reruns 173 s,
+182 CPU-minutes) against 2010 s for 44faf93 the same day. Wall time of each run in the two CIs,
+on 8 busy cores:
+
+| Bench | Runs | CI of 44faf93 (s) | CI of e4649bd (s) |
+|---|---|---|---|
+| calibration | 21 | 468 to 584 | 358 to 519 |
+| twotone | 1 | 552 | 472 |
+| conversion | 4 | 132 to 145 | 94 to 99 |
+| trim | 3 | 108 to 113 | 72 to 102 |
+| threshold | 1 | 361 | 365 |
+| flow | 1 | 168 | 267 |
+| noise | 4 | 3 to 7 | 3 to 9 |
+
+The threshold and flow runs now share their cores with the last calibration runs, so their
+wall times rose with the load. In the same CI the calibrated IIP2 on the transistors read
++30.13 dBm at typ seed 1, +30.28 dBm at slow_cold seed 1 and +31.54 dBm at slow_hot seed 1, against
++32.35 dBm at worst before. The new finger counts shift every later mismatch draw, so each seed
+is a new draw; the means over the five seeds moved by under 1 dB (typ 36.6 against 37.6 dBm,
+slow_cold 33.9 against 33.8 dBm, slow_hot 37.6 against 38.6 dBm).
 
 ## lo_dac
 
