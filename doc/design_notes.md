@@ -103,10 +103,10 @@ mixer 166. Three attempts on the way, each a `signoff sim` on the extracted core
 CI:
 
 1. The switches in two units of two 6 um fingers each (16 transistors and 8 dummies instead of
-   48 and 12), with the gm row above. DP rose, since 2 um fingers raise the switches' threshold, and M_P's
-   V_DS - V_DSAT at slow_hot read 66.5 mV against 40.5 mV, but the calibrated IIP2 on the
-   transistors fell to +28.5 dBm at slow_cold seed 4, three seeds of slow_cold and slow_hot under
-   +30 dBm (clean-clone CI of a0954f5, 1366 s). lo_dac's switch replica in one 5 um finger, to put
+   48 and 12), with the gm row above. DP rose, since 2 um fingers raise the switches' threshold,
+   and M_P's V_DS - V_DSAT at slow_hot read 66.5 mV against 40.5 mV, but the calibrated IIP2 on
+   the transistors fell to +28.5 dBm at slow_cold seed 4, three seeds of slow_cold and slow_hot
+   under +30 dBm (clean-clone CI of a0954f5, 1366 s). lo_dac's switch replica in one 5 um finger, to put
    the window back against the switches' threshold, still read +29.3 dBm at slow_cold seed 3
    (clean-clone CI of 125e35f, 1325 s). Switches in four units of two 3 um fingers read +30.2 to
    +33.9 dBm over the five slow_cold seeds, against +32.0 to +35.8 dBm with the 2 um fingers
@@ -117,6 +117,8 @@ CI:
    gain at slow_hot read 9.12 dB, and the two-tone at codes 32 and 32 read +27.5 dBm on the
    transistors and +31.5 dBm on the model, 3.95 dB apart against the row's 3 dB. A 26 um finger
    gave 1.06 mA, 8.77 dB and 0.40 dB; 25.5 um gave 1.08 mA, 8.87 dB and 0.10 dB and is kept.
+   With the 2 um switches it gives 1.05 mA at typ, where the 12 um gm row gave 1.09 mA, and the
+   two-tone agreement is 0.12 dB (CI of e4649bd).
 3. Z_DP inside the final transient, with the 20 MHz test current into DP from 0 to 100 ns and
    Z_DP read over 40 to 90 ns, instead of its own 90 ns run. Z_DP matched the separate run to
    0.003%, but the test current's rectified shift of some 30 uV relaxed with a time constant near
