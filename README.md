@@ -210,6 +210,9 @@ run, the threshold, logic, flow and noise benches and the reruns of three plante
 `signoff/core.toml` runs beside it. The clean-clone `.ci/run` of e4649bd with an empty HOME on 8
 cores with nothing else running took 1548 s (25.8 minutes; spec runs 1362 s, fault reruns 173 s,
 182 CPU-minutes), against 2010 s for 44faf93 the same day (1728 s and 267 s, 232 CPU-minutes).
+The clean-clone run of 54ef352, with the same circuits, benches and figures, took 1889 s for 219
+CPU-minutes of the same runs, so CI is not yet reliably under the 30 minutes aimed at, and the
+row stays on the pending list.
 The transients spend most of their time in the PSP model, once a finger, so the gm row in 25 um
 fingers and the quad's single dummy fingers (83 transistors in the core instead of 119) made the
 cut, with shorter windows in the final and conversion transients (design notes, mixer_core).
