@@ -67,7 +67,7 @@ C {lab_pin.sym} 20 270 0 0 {name=l27 lab=IREF}
 C {lab_pin.sym} -20 300 0 0 {name=l28 lab=IREF}
 C {lab_pin.sym} 20 330 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 20 300 0 0 {name=l30 lab=VSS}
-T {one 25.5 um finger: M_P carries about 11 times IREF, 1.08 mA at typ; a 24 um finger gave 1.15 mA, and the IMD2 at codes 32 and 32 then read 4 dB from the model} -60 350 0 0 0.2 0.2 {}
+T {one 25.5 um finger: M_P carries about 10.5 times IREF, 1.05 mA at typ; with 6 um switch fingers a 24 um finger gave 1.15 mA, and the IMD2 at codes 32 and 32 then read 4 dB from the model} -60 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MRFP l=0.2u w=300u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l31 lab=DP}
 C {lab_pin.sym} 380 300 0 0 {name=l32 lab=GRF}
