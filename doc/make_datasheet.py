@@ -789,7 +789,9 @@ approximation, once direct and once with the comparator's inputs swapped. Each o
 search gives the new code {data.decision_settle} cycles to settle before the comparator is read. The stored code is the
 average of the two searches rounded half up, which cancels the comparator's own offset. rf_en then rises,
 and after M_P's bias has settled LO_DC1 is searched the same way. done rises with the stored LO_DC1. Later
-levels of cal_en are ignored, and the codes hold until the next rising edge or a reset.
+levels of cal_en are ignored, and the codes hold until the next rising edge or a reset. The codes null the
+offset at the supply and temperature at which the calibration ran, so run it again (a rising edge of cal_en)
+after either changes.
 
 {sequence}
 

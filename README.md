@@ -49,7 +49,7 @@ come from transistor runs of the whole mixer at the same corner and seed. The ru
 | IIP2 model against transistors at codes 32 and 32 (at most 3 dB) | 0.12 dB (+29.00 against +28.88 dBm) | | model and transistors, typ | met |
 | Own row: IIP2 model against transistors after calibration (at most 3 dB) | 8.18 dB, fast_hot seed 2; 10 of 15 within 3 dB (slow_hot not in the row yet) | | model and transistors | missed, pending |
 | Whole circuit, IIP2 after calibration, typ (at least +30 dBm) | +37.29 dBm | +40.7 dBm | transistors | met |
-| Whole circuit, IIP2 after calibration, every corner and seed (at least +30 dBm) | +30.13 dBm, typ seed 1 (+30.28 dBm at slow_cold seed 1, +31.54 dBm at slow_hot seed 1) | +36.2 dBm, slow_cold seed 1 | transistors | met |
+| Whole circuit, IIP2 after calibration, five mismatch seeds at each corner (at least +30 dBm) | +30.13 dBm, typ seed 1 (+30.28 dBm at slow_cold seed 1, +31.54 dBm at slow_hot seed 1) | +36.2 dBm, slow_cold seed 1 | transistors at the model's codes | met at these codes and seeds; not at every draw: at slow_cold another mismatch draw, at the codes that mixer_cal stores, fails +30 dBm with its offset nulled |
 | Calibration time (at most 60 us) | 6.34 us | | Icarus, logic bench | met |
 | Baseband bandwidth (at least 40 MHz) | 50.5 MHz, slow_cold | 54.0 MHz, slow_cold | transistors | met |
 | Supply power (at most 9 mW) | 2.94 mW, typ | 3.05 mW, typ | transistors | met |
@@ -152,7 +152,9 @@ the average of the two codes rounded half up. A bit is kept while V(OUTP) - V(OU
 negative, which the logic reads as cmp XOR swap = 0. It then sets rf_en, waits 16 cycles for
 M_P's bias, and searches LO_DC1 the same way. The comparator's offset enters the direct and
 swapped codes with opposite signs, so the average cancels it. Later levels of cal_en are
-ignored, and the codes and done hold until the next rising edge or reset.
+ignored, and the codes and done hold until the next rising edge or reset. The codes null the
+offset at the supply and temperature at which the calibration ran, so run it again (a rising
+edge of cal_en) after either changes.
 
 ### Logic block
 

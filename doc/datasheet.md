@@ -132,7 +132,9 @@ approximation, once direct and once with the comparator's inputs swapped. Each o
 search gives the new code 3 cycles to settle before the comparator is read. The stored code is the
 average of the two searches rounded half up, which cancels the comparator's own offset. rf_en then rises,
 and after M_P's bias has settled LO_DC1 is searched the same way. done rises with the stored LO_DC1. Later
-levels of cal_en are ignored, and the codes hold until the next rising edge or a reset.
+levels of cal_en are ignored, and the codes hold until the next rising edge or a reset. The codes null the
+offset at the supply and temperature at which the calibration ran, so run it again (a rising edge of cal_en)
+after either changes.
 
 | Phase | rf_en | swap | Cycles | Ends at |
 |---|---|---|---|---|
@@ -229,7 +231,7 @@ The open items below are copied from `signoff/pending`, with the best figures re
 | `mixer:faults:rf_coupling_cap_small` | the fault reruns the gain row at every corner, and the gain row already misses at slow_hot without the fault (8.50 dB), so signoff cannot count the catch; the patched run still reads under 9 dB at the other corners; it stands until the gain at slow_hot is mended |
 | `mixer:spec:i_m_shift` | 1.41 to 1.87% over the corners and seeds on the extracted core (limit 1%), 1.1 to 2.2% at the crossings on the schematic: with RF_EN low the outputs rise by 0.3 V and I_M follows them; three attempts recorded in the design notes (current injection 0.8 to 1.1% at the cost of IIP2, narrower switches 1.7%, a longer M_M 1.8%) |
 | `mixer:spec:iip2_model_cal` | the model against the transistors after calibration: 10 of 15 corners and seeds within 3 dB, worst 15.1 dB at fast_hot seed 1, then 4.1, 3.2, 3.1 and 3.0 dB (fast_hot seed 5, slow_cold seed 1, fast_hot seeds 3 and 2), CI of 8992948, extracted core, with the gate hold; the row does not hold slow_hot yet, where signoff sim gave 5.1 to 11.0 dB; three attempts recorded in the design notes: Z_DP as a plane through three points (worst 14.2 dB, 10 of 15 within 3 dB, CI of 01771e4), Z_DP measured at the model's codes (the form the bench keeps, figures above) and every IMD2 parameter taken at the model's codes (3.6 to 8.2 dB on the five fast_hot seeds, scratch runs); the two IMD2 products are each about 50 uV at the calibrated codes and cancel to 3 to 30 uV, so a 10% error in either moves the IIP2 by several dB |
-| `iip2-floor-extracted` | the calibrated IIP2 on the transistors clears +36 dBm at every corner and seed on the schematic (worst +36.2 dBm, before the gate hold) but not on the extracted core (worst +32.35 dBm, slow_cold seed 1, CI of 8992948 with the gate hold, which reads about 1 dB lower than before); the specification's +30 dBm holds on both |
+| `iip2-floor-extracted` | the calibrated IIP2 on the transistors clears +36 dBm at every corner and seed on the schematic (worst +36.2 dBm, before the gate hold) but not on the extracted core (worst +32.35 dBm, slow_cold seed 1, CI of 8992948 with the gate hold, which reads about 1 dB lower than before); at the model's codes and the five mismatch seeds run at each corner the specification's +30 dBm holds on both, but at slow_cold another mismatch draw, at the codes that mixer_cal stores, fails +30 dBm on the transistors with its offset nulled |
 | `crossing-vds-margin` | M_P's V_DS - V_DSAT on the extracted core at codes 32 and 32 (project row, at least 50 mV): 28.7 mV at ss, 85 C, 1.14 V with R and C high and 44.4 mV at ff, 85 C, 1.14 V with R and C high (signoff sim of benches/crossings.toml conversion); two lo_dac circuits were tried (design notes, corner crossings): a series NMOS under the string starved it at slow_cold (0.60 mV a code), and a replica on a triode NMOS with a near-threshold NMOS across RBOT met 50 mV at the locked corners but read 36.7 mV at ff, 85 C, 1.14 V with R and C high and put the model's IIP2 at codes 32 and 32 3.7 dB from the transistors' (design review, findings 32 to 34); the current injection of the plan is the next mend |
 | `crossing-gain` | the gain misses 9 dB at the hot, low-supply crossings on the extracted core, as at the locked slow_hot: 8.84 dB at ff, 85 C, 1.14 V and 8.50 dB there with R and C high, 8.62 dB at tt, 85 C, 1.14 V with R and C low, 8.77 dB at ss, 85 C, 1.2 V with R and C low (signoff sim conversion, codes 32 and 32, f673279's circuit); the schematic read 9.18 dB and more there; current injection at the gm stage's drains is the mend, not built yet |
 | `model-offset-step` | at slow_cold sample 1 the transistors' offset moved 0.58 mV from LO_DC1 = 46 to 47 where the model's step is 1.47 mV (make cal-long on 13fa97a, and again on 3342be7 with the gate hold: -0.58 mV at the model's 46 and 45, -0.003 mV at the logic's 47 and 45), so the logic stored LO_DC1 = 47 and the model 46; cause found: the LO that the 5 kohm gate bias resistor returns to the DAC output (135 to 180 mV peak to peak) is rectified in the select PMOS, 4 to 6 mV below the DC level and changing from code to code (steps of 0.03 to 3.15 mV); three attempts recorded in the design notes: a settle count of three cycles (same codes), the model fed from a 1320 ns level run with the LO running (the model then stored 47 and 45, at 6 CPU-minutes more in every calibration run), and 0.49 pF bias feed caps (steps of 1.09 to 1.37 mV, but the model's IIP2 at codes 32 and 32 moved 3.3 dB from the transistors'); the mend needs the model to carry the gate networks at 20 MHz |
